@@ -1,0 +1,211 @@
+ota1_ac
+* ============================================================================
+* ota1_ac.sp: ota_rfc loop margins in the first integrator
+* ============================================================================
+.param vdd=3.3
+* Some cmfb_sc nodes float in the gap and stop the operating point, so every
+* node also gets a 1 Tohm shunt.
+.option rshunt=1e12
+
+* ----------------------------------------------------------------------------
+* Supplies and phases
+* ----------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Vcm   vcm  0    {vdd/2}
+Iib   ib   0    20u
+Rib   ib   0    10Meg
+
+* set to p2 here, changed in the control block
+Vp1   p1   0    0
+Vp1b  p1b  0    {vdd}
+Vp2   p2   0    {vdd}
+Vp2b  p2b  0    0
+Vp2e  p2e  0    {vdd}
+Vp2eb p2eb 0    0
+
+* ----------------------------------------------------------------------------
+* OTA, CMFB and loop breaks
+* ----------------------------------------------------------------------------
+* The sink gates and the CMFB capacitors load cmc alike, so the CM loop is
+* measured twice, with a voltage and then a current injection (Middlebrook).
+* The differential loop rides on the first run, the circuit being symmetric.
+Xota  spg  sng  outp outn cmcg vbcm ib vdd 0 ota_rfc
+Xcm   outp outn cmc  vcm  vbcm p1 p1b p2 p2b 0 vdd vdd 0 cmfb_sc
+Vdp   spg  sp   dc 0 ac 0.5
+Vdn   sng  sn   dc 0 ac 0.5 180
+Vcy   cmc  cmci 0
+Vcv   cmci cmcg dc 0 ac 1
+Ici   0    cmci dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* integ1 network
+* ----------------------------------------------------------------------------
+* sense nodes
+Csp   sp   0    1.34p
+Cxp   sp   0    1p
+XCrp  sp   0    cap_cmim w=5u l=5u
+Csn   sn   0    1.34p
+Cxn   sn   0    1p
+XCrn  sn   0    cap_cmim w=5u l=5u
+
+* auto-zero
+XAzp  outp sn   p1 p1b vdd 0 tgate wn=4u wp=8u
+XAzn  outn sp   p1 p1b vdd 0 tgate wn=4u wp=8u
+
+* integrating capacitors
+XIin  sn   an   p2e p2eb vdd 0 tgate wn=4u wp=8u
+XCin  an   bn   cap_cmim w=31.5u l=31.5u
+XIon  bn   outp p2 p2b vdd 0 tgate wn=4u wp=8u
+XIip  sp   ap   p2e p2eb vdd 0 tgate wn=4u wp=8u
+XCip  ap   bp   cap_cmim w=31.5u l=31.5u
+XIop  bp   outn p2 p2b vdd 0 tgate wn=4u wp=8u
+
+* second integrator sampling, wiring and the 2 pF output loads
+XSp   outp s2p  p2 p2b vdd 0 tgate wn=2u wp=4u
+XCsp  s2p  vcm  cap_cmim w=11.5u l=11.5u
+XSn   outn s2n  p2 p2b vdd 0 tgate wn=2u wp=4u
+XCsn  s2n  vcm  cap_cmim w=11.5u l=11.5u
+Cwp   outp 0    50f
+Cwn   outn 0    50f
+XClp  outp 0    cap_cmim w=36.5u l=36.5u
+XCln  outn 0    cap_cmim w=36.5u l=36.5u
+
+* floating nodes
+R1    sp   vcm  1G
+R2    sn   vcm  1G
+R3    an   vcm  1G
+R4    bn   vcm  1G
+R5    ap   vcm  1G
+R6    bp   vcm  1G
+R7    s2p  vcm  1G
+R8    s2n  vcm  1G
+* cmc has no DC path in any phase. Its level comes through 1 Gohm from a
+* copy of the CM loop, which is out of the loop above a few kHz.
+Bcm   cmdc 0    v=v(vbcm)+v(outp)+v(outn)-2*v(vcm)
+R9    cmc  cmdc 1G
+
+* ----------------------------------------------------------------------------
+* Loop gains and margins
+* ----------------------------------------------------------------------------
+* T = -v(y)/v(x) at each break. Loop margins are read at the last falling
+* 0 dB crossing and the open-loop one at the first, with the phase wrapped
+* into (-360, 0]. In the gap only off-switch leakage closes the differential
+* loop, so it may have no crossover there. An output common mode more than
+* 0.1 V off vcm voids both margins.
+.control
+op
+let supply = v(vdd)
+set high = $&supply
+set found = 1
+set found_cm = 1
+set pm = 180
+set cm_pm = 180
+
+* phase 2 is p2, 1 is p1 (auto-zero) and 0 the gap
+foreach phase 2 1 0
+  if $phase eq 1
+    alter vp1 dc = $high
+    alter vp1b dc = 0
+  else
+    alter vp1 dc = 0
+    alter vp1b dc = $high
+  end
+  if $phase eq 2
+    alter vp2 dc = $high
+    alter vp2b dc = 0
+    alter vp2e dc = $high
+    alter vp2eb dc = 0
+  else
+    alter vp2 dc = 0
+    alter vp2b dc = $high
+    alter vp2e dc = 0
+    alter vp2eb dc = $high
+  end
+
+  op
+  if abs(v(outp)+v(outn)-2*v(vcm)) gt 0.2
+    set found = 0
+    set found_cm = 0
+  end
+
+  * voltage injection
+  alter vdp acmag = 0.5
+  alter vdn acmag = 0.5
+  alter vcv acmag = 1
+  alter ici acmag = 0
+  ac dec 20 1 10g
+  let t = -(v(sp)-v(sn))/(v(spg)-v(sng))
+  let t_db = db(t)
+  let t_ph = 180*cph(t)/pi
+  let tv = -v(cmci)/v(cmcg)
+  let pm = $pm
+  if vecmax(t_db) gt 0
+    let f_d = -1
+    meas ac f_d when t_db=0 fall=last
+    meas ac ph_d find t_ph at=f_d
+    if f_d lt 0
+      set found = 0
+    end
+    let pm_loop = 180 + ph_d - 360*ceil(ph_d/360)
+    let pm = pm_loop lt pm ? pm_loop : pm
+  else
+    if $phase ne 0
+      set found = 0
+    end
+  end
+
+  * open loop with the p2 load
+  if $phase eq 2
+    let a = (v(outp)-v(outn))/(v(spg)-v(sng))
+    let a_db = db(a)
+    let a_ph = 180*cph(a)/pi
+    let a_dc = -1e3
+    let f_ol = -1
+    meas ac a_dc find a_db at=10
+    meas ac f_ol when a_db=0 fall=1
+    meas ac ph_ol find a_ph at=f_ol
+    if (a_dc lt -999) or (f_ol lt 0)
+      set found = 0
+    end
+    let ugf = f_ol/1e6
+    set gain = $&a_dc
+    set ugf = $&ugf
+    let pm_loop = 180 + ph_ol - 360*ceil(ph_ol/360)
+    let pm = pm_loop lt pm ? pm_loop : pm
+  end
+  set pm = $&pm
+  set vplot = $curplot
+
+  * current injection
+  alter vdp acmag = 0
+  alter vdn acmag = 0
+  alter vcv acmag = 0
+  alter ici acmag = 1
+  ac dec 20 1 10g
+  let ti = -i(vcy)/i(vcv)
+  let tc = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+  let tc_db = db(tc)
+  let tc_ph = 180*cph(tc)/pi
+  let f_c = -1
+  meas ac f_c when tc_db=0 fall=last
+  meas ac ph_c find tc_ph at=f_c
+  if f_c lt 0
+    set found_cm = 0
+  end
+  let cm_pm = $cm_pm
+  let pm_loop = 180 + ph_c - 360*ceil(ph_c/360)
+  let cm_pm = pm_loop lt cm_pm ? pm_loop : cm_pm
+  set cm_pm = $&cm_pm
+end
+
+* figures
+if $found
+  echo gain_db = $gain
+  echo ugf_mhz = $ugf
+  echo pm_deg = $pm
+end
+if $found_cm
+  echo cm_pm_deg = $cm_pm
+end
+.endc
+.end

@@ -1,0 +1,110 @@
+====================
+Enacel design notes
+====================
+
+Each design failure met on the way is kept here with its cause and its fix.
+Figures name the command that made them. All figures are from the schematic.
+
+1 Blocks
+========
+
+1.1 ota_rfc
+-----------
+
+Cause: with a 1 GOhm-free bench, six or nine OTA copies in one deck lost
+their operating point, and ngspice fell back to an unsettled transient that
+reported a false 29 MHz UGF at slow_cold.
+Fix: one OTA instance in ``ota1_ac``, run phase by phase with ``alter``, a
+1 TOhm shunt on every node, and a check that voids both margins if the output
+common mode is more than 0.1 V off vcm.
+
+Cause: a voltage injection alone at the cmc gate read a loop gain of about 1
+up to 10 GHz, because both sides of that break are capacitive.
+Fix: the common-mode loop is measured with a voltage and a current injection
+and the two are combined (Middlebrook).
+
+Cause: 1u/1u feed-forward devices carried 33 of the 37 uA branch current at
+fast and starved the cascodes.
+Fix: 0.5u/1.5u devices, which carry 0.9 to 14 uA across the corners. Their
+zero then sits far above every crossover, and removing them moves the p2
+margin at typ from 74.45 to 74.38 deg only (``signoff sim`` of ``ota1_ac``
+with and without M17/M18). The feed-forward path is in the circuit but does
+little at this bandwidth.
+
+Cause: a PMOS cascode gate at 1.94 V left the K-mirror outputs with 0.37 V.
+Fix: that bias moved to VDD - 1.55 V, about 0.5 V across the mirrors.
+
+1.2 First integrator noise
+--------------------------
+
+Cause: the on-resistance of the Cint1 switches turns the p2 load resistive
+above about 100 MHz, so the OTA noise at x1 ran flat to 1 GHz. The noise
+bench gave 9.47 aF at typ, against the 10 aF limit.
+Fix: 2 pF of cap_cmim on each x1 output (``XClp``, ``XCln`` in integ1).
+``signoff sim signoff/enacel.toml noise`` then gave 5.54 aF at typ and
+6.95 aF at slow. The open-loop UGF fell from 178 to 55 MHz, still above the
+25 MHz limit, and the common-mode margin rose from 74.5 to 88.5 deg at typ.
+
+1.3 ota_fc and integ2
+---------------------
+
+Cause: the first cascode bias diodes left the sinks 0.23 V of Vds at typ.
+Fix: weaker diodes (vcn 1u/4u, vcp 1u/1.6u), about 0.5 V on the sinks.
+
+Cause: a DAC step of one sign every cycle drove x2 to 1.96 V differential in
+``integ2_step``.
+Fix: the bench alternates the DAC sign and takes b2 from the alternating sum.
+
+1.4 Digital blocks
+------------------
+
+Cause: the comparator decided +1 mV wrongly because the NAND SR latch loaded
+the StrongARM outputs unequally in its two states.
+Fix: two buffer inverters on each side ahead of the latch.
+
+Cause: an inverter-chain early lead spread from 0.90 ns at fast to 2.15 ns
+at slow.
+Fix: an rppd and cap_cmim delay, 1.07 to 1.84 ns over the corners.
+
+Cause: vcm sat 37 mV high, then 32 mV low, through the PMOS level-shift
+diode's body effect and the uncascoded sink.
+Fix: PMOS wells tied to their sources and a cascode on the sink, vcm within
+4 mV of VDD/2 at every corner.
+
+Cause: the bit register failed to capture a 0 at slow_cold, its master node
+stuck at 1.54 V below the NAND threshold.
+Fix: a stronger PMOS pass and a NAND with a 3u PMOS, which pass at all four
+corners.
+
+2 Simulation
+============
+
+2.1 Step size
+-------------
+
+Cause: ``.tran 0.2n 9.3u`` makes 0.2 ns the largest step in ngspice, so the
+``integ1`` bench took 9 min 53 s.
+Fix: ``.tran 1n T 0 20n`` with default tolerances, 1 min 6 s; the
+``reltol=1e-4`` of the first configuration was dropped.
+
+2.2 Noise bench
+---------------
+
+Cause: the switched-capacitor CMFB has no DC path, so in ``.op`` the 1 TOhm
+shunt pulled cmc to ground and both OTA outputs to the rail.
+Fix: a copy of the CM loop sets cmc at DC through a noiseless 1 GOhm.
+
+Cause: ``onoise_total`` is an rms voltage, and the first post script took its
+square root a second time.
+Fix: read it as it is.
+
+2.3 Modulator run time
+----------------------
+
+The first modulator transient at typ (451 transistors) took 68 s of CPU for
+12 clocks, about 21 CPU minutes for the 222 clocks, against the 3 minutes of
+the plan. Nearly all timepoints fall in the 10 ns after each CLK edge, 85 per
+edge. The clock generator, drivers and bit register were redrawn with fewer
+devices and fewer stages in series (142 to 66, 36 to 20 and 30 to 15
+transistors), and the whole modulator went to 272 transistors and about
+2.2 CPU seconds a clock.

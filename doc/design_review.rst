@@ -1,0 +1,106 @@
+=====================
+Enacel design review
+=====================
+
+1 Result
+========
+
+The plan was reviewed before design work by reading the specification and
+the plan only. Each fault below was found by working a concrete case through
+the plan, and the plan was changed to remove it. No limit was eased. The
+second group was found by a later reading of the plan and was checked against
+the first-cut transistors.
+
+The table gives each failing case, its severity, the fix, and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - cap_cmim moves by +-10 % at the wcs and bcs corners while the bench
+       sensor does not. With Cref1 = 26 fF the density at +0.5 of full scale
+       was 0.020 off the ideal at fast before any circuit error.
+     - serious
+     - Cref1 = 39 fF and Cint1 = 1.5 pF (a1 unchanged). Density is the
+       triangular weighted mean, and the ideal stays the typical-value one.
+     - modulator bench at every corner, printing ``density``,
+       ``density_plain`` and ``cref1_ff``; pytest
+       ``test_ideal_density_of_the_capacitor_ratio``
+   * - R2
+     - The phase margin was read in the open loop, a loop that never closes.
+       The p2 loop (feedback factor 0.37) and the p1 auto-zero loop (factor 1,
+       heavier load) can have far less margin with no-capacitor feed-forward.
+     - serious
+     - ``ota1_ac`` probes the loop gain in the p2, p1 and gap configurations
+       and ``pm_deg`` is the lowest margin of all. Each phase shows its step.
+     - ``ota1_ac`` at every corner; ``integ1`` bench rows
+       ``step_overshoot_p1`` and ``step_overshoot_p2`` (10 % or less)
+   * - R3
+     - In the non-overlap gaps the OTA1 common-mode loop sees about 0.25 pF
+       instead of 1.2 pF or 2.95 pF, and its margin can halve.
+     - minor
+     - ``cm_pm_deg`` is the lowest common-mode margin of the p1, p2 and gap
+       configurations.
+     - ``ota1_ac`` at every corner
+   * - R4
+     - A Cint1 switched on its output plate only leaks 0.7 to 1.8 % a cycle
+       through x1-dependent channel charge.
+     - serious
+     - Cint1 is switched on both plates, the input side opening first on
+       p2e, with half-size dummies on both switches.
+     - ``integ1`` bench row ``retention`` (0.999 or better) at every corner
+   * - R5
+     - Early phases that lead on both edges overlap their late partners at
+       fast and short Cint1 or the integ2 summing node.
+     - minor
+     - Early phases lead on their falling edge only, and every late and early
+       pair keeps 1 ns or more.
+     - ``clockgen`` bench rows ``late_early_p1_p2e``, ``late_early_p2_p1e``,
+       ``gap_p1_p2`` and ``gap_p2_p1`` at every corner
+   * - R6
+     - b2/a1 was 1.92 rather than 2.
+     - minor
+     - Cref2 = 10.4 fF with the new Cref1 and Cint1. The budget prints the
+       ratio from the drawn sizes.
+     - ``python3 -m enacel.budget``, section 6
+   * - R7
+     - SNDR is set by thermal noise, so the 69 dB stretch row is at risk.
+     - minor
+     - The model takes the whole per-cycle charge noise of both phases.
+     - not built yet (model_sndr), listed in signoff/pending
+   * - R8
+     - At power-up the OTA1 input pair can sit near cut-off, because its
+       input common mode equals its output common mode in p1.
+     - open
+     - cmfb_sc sets its capacitors and the OTA outputs to their operating
+       point while reset is asserted, and integ1 holds the OTA inputs at vcm.
+     - ``startup`` bench at every corner
+   * - S1
+     - The start-up row passed with a dead first integrator, because zero
+       input also gives density 0.5.
+     - serious
+     - The startup bench runs at +0.5 of full scale. Reset precharges the
+       OTA1 inputs to vcm.
+     - ``startup`` bench at every corner
+   * - S2
+     - The extracted OTA1 need not be judged for UGF and phase margin by any
+       row once it is drawn.
+     - serious
+     - ``ota1_ac`` is to run the extracted netlist for every figure at every
+       corner once OTA1 is drawn, and fail without it.
+     - not built yet (OTA1 layout), listed in signoff/pending
+   * - S3
+     - The triangular weighting hides a modulator that settles late. Twenty
+       stuck ones after reset give 0.05 of plain error and 0.01 weighted.
+     - serious
+     - ``density_error`` is the larger magnitude of the plain and weighted
+       errors in the modulator and startup benches. The weighted mean stays
+       for offset and model agreement.
+     - pytest ``test_density_error_takes_the_worse_of_plain_and_weighted``

@@ -1,0 +1,38 @@
+# ============================================================================
+# kit.py: capacitor and sensor constants of the design
+# ============================================================================
+"""Nominal values shared by the budget, the measurements and the model."""
+
+# ----------------------------------------------------------------------------
+# cap_cmim, typical corner
+# ----------------------------------------------------------------------------
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_PERIMETER_F_PER_UM = 40e-18
+CMIM_CORNER_FACTOR = {"typ": 1.0, "slow": 1.1, "slow_cold": 1.1, "fast": 0.9}
+
+
+def cmim(width_um, length_um, corner="typ"):
+    """Capacitance of a cap_cmim of the given drawn size, in farads."""
+    area = CMIM_AREA_F_PER_UM2 * CMIM_CORNER_FACTOR[corner] * width_um * length_um
+    perimeter = CMIM_PERIMETER_F_PER_UM * 2 * (width_um + length_um)
+    return area + perimeter
+
+
+# ----------------------------------------------------------------------------
+# drawn capacitors
+# ----------------------------------------------------------------------------
+CREF1_UM = 5.05
+CINT1_UM = 31.5
+CREF1 = cmim(CREF1_UM, CREF1_UM)
+CINT1 = cmim(CINT1_UM, CINT1_UM)
+
+# ----------------------------------------------------------------------------
+# sensor and timing
+# ----------------------------------------------------------------------------
+CS_REST = 0.67e-12
+FULL_SCALE = 39e-15
+SENSE_PARASITIC = 1e-12
+F_CLK = 2.5e6
+OSR = 250
+BAND = 5e3
+VDD = 3.3

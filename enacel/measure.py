@@ -1,0 +1,161 @@
+# ============================================================================
+# measure.py: density, offset, SNDR and noise referral
+# ============================================================================
+import math
+
+import numpy as np
+
+from enacel import kit
+
+
+class MeasurementError(ValueError):
+    """A waveform or figure that can't be measured."""
+
+
+# ----------------------------------------------------------------------------
+# waveforms
+# ----------------------------------------------------------------------------
+def read_waveform(path):
+    """Read an ngspice wrdata file of one vector: columns time and value."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"no waveform: {error}") from error
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if number == 1 and not rows:
+                continue
+            raise MeasurementError(f"{path}:{number}: not a number row: {line!r}")
+        if len(values) != 2:
+            raise MeasurementError(f"{path}:{number}: expected 2 columns, got {len(values)}")
+        rows.append(values)
+
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite sample")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return data[:, 0], data[:, 1]
+
+
+def sample_bits(time, value, period, first_cycle, cycles, phase, vdd):
+    """Logic level of a rail-to-rail signal at one point of each cycle.
+
+    A sample between 30 % and 70 % of vdd is not a logic level, and a
+    sample outside the waveform's time span does not exist: both fail.
+    """
+    instants = (first_cycle + np.arange(cycles) + phase) * period
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasurementError(
+            f"samples from {instants[0]:.4g} s to {instants[-1]:.4g} s lie outside "
+            f"the waveform ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    levels = np.interp(instants, time, value) / vdd
+    undecided = np.flatnonzero((levels > 0.3) & (levels < 0.7))
+    if undecided.size:
+        cycle = first_cycle + undecided[0]
+        raise MeasurementError(f"cycle {cycle}: level {levels[undecided[0]]:.2f} of vdd")
+    return (levels >= 0.5).astype(int)
+
+
+# ----------------------------------------------------------------------------
+# density
+# ----------------------------------------------------------------------------
+def triangular_weights(count):
+    """Sinc2 (triangular) window of count taps, summing to one."""
+    if count < 2:
+        raise MeasurementError("a window needs two samples or more")
+    index = np.arange(count) + 1
+    weights = np.minimum(index, count + 1 - index).astype(float)
+    return weights / weights.sum()
+
+
+def density_plain(bits):
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasurementError("no bits")
+    return float(bits.mean())
+
+
+def density_weighted(bits):
+    bits = np.asarray(bits, dtype=float)
+    return float(np.dot(triangular_weights(bits.size), bits))
+
+
+def ideal_density(dcfs, cref1=kit.CREF1, full_scale=kit.FULL_SCALE):
+    """D = 0.5 + dC / (4 Cref1), with dC = dcfs of full scale."""
+    return 0.5 + dcfs * full_scale / (4 * cref1)
+
+
+def density_error(bits, ideal):
+    """Worse of the plain and weighted density errors, as a magnitude."""
+    return max(abs(density_plain(bits) - ideal), abs(density_weighted(bits) - ideal))
+
+
+def offset_pct_fs(density, ideal, cref1=kit.CREF1, full_scale=kit.FULL_SCALE):
+    """Density error referred to input capacitance, in % of full scale."""
+    return 100 * (density - ideal) * 4 * cref1 / full_scale
+
+
+# ----------------------------------------------------------------------------
+# SNDR from a coherent FFT
+# ----------------------------------------------------------------------------
+def sndr_db(samples, sample_rate, signal_bin, band, window_bins=0):
+    """SNDR in band of a coherently sampled sine, in dB.
+
+    The sine must sit exactly on signal_bin. With no window, signal power is
+    that one bin; everything else from bin 1 to the band edge is noise and
+    distortion. DC is excluded.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 16:
+        raise MeasurementError("too few samples for a spectrum")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("non-finite sample in the record")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    edge = int(math.floor(band * count / sample_rate))
+    if not 1 <= signal_bin <= edge:
+        raise MeasurementError(f"signal bin {signal_bin} is outside the band (1 to {edge})")
+    low, high = signal_bin - window_bins, signal_bin + window_bins + 1
+    signal = spectrum[low:high].sum()
+    noise = spectrum[1:edge + 1].sum() - signal
+    if signal <= 0:
+        raise MeasurementError("no signal power")
+    if noise <= 0:
+        raise MeasurementError("no noise power in band")
+    return float(10 * math.log10(signal / noise))
+
+
+# ----------------------------------------------------------------------------
+# noise referral
+# ----------------------------------------------------------------------------
+def charge_to_capacitance(charge_rms, vdd):
+    """Differential noise charge per conversion referred to sensor dC.
+
+    A sensor change dC puts a differential charge dC x vdd on the sense
+    nodes each cycle, so a noise charge q reads as q / vdd.
+    """
+    if vdd <= 0:
+        raise MeasurementError("supply must be positive")
+    return charge_rms / vdd
+
+
+def inband_capacitance_noise(charge_rms_per_cycle, vdd, osr):
+    """In-band rms capacitance noise of white per-cycle charge noise.
+
+    White per-cycle noise spreads evenly to half the clock rate, so the
+    signal band keeps 1/osr of its power.
+    """
+    if osr <= 0:
+        raise MeasurementError("OSR must be positive")
+    return charge_to_capacitance(charge_rms_per_cycle, vdd) / math.sqrt(osr)

@@ -1,0 +1,50 @@
+* ============================================================================
+* bias.sp: cascode current sinks and VCM buffer
+* ============================================================================
+.subckt bias iref vcm ib1 ib2 vdd vss
+
+* ----------------------------------------------------------------------------
+* Reference branch
+* ----------------------------------------------------------------------------
+* iref returns through Rcas, which lifts the cascode gates (iref) about
+* 0.3 V above the mirror gates (gm), so every mirror keeps that much Vds.
+XRcas   iref  gm    vss   rhigh         w=1u   l=21u
+XMcr    gm    iref  xr    vss  sg13_hv_nmos  w=4u   l=1u
+XMmr    xr    gm    vss   vss  sg13_hv_nmos  w=16u  l=2u   ng=4
+
+* ----------------------------------------------------------------------------
+* Output sinks
+* ----------------------------------------------------------------------------
+XMm1    x1    gm    vss   vss  sg13_hv_nmos  w=32u  l=2u   ng=8
+XMc1    ib1   iref  x1    vss  sg13_hv_nmos  w=8u   l=1u   ng=2
+XMm2    x2    gm    vss   vss  sg13_hv_nmos  w=16u  l=2u   ng=4
+XMc2    ib2   iref  x2    vss  sg13_hv_nmos  w=4u   l=1u
+
+* ----------------------------------------------------------------------------
+* VCM divider and class-AB follower
+* ----------------------------------------------------------------------------
+XRtop   vdd   mid   vss   rhigh         w=1u   l=120u
+XRbot   mid   vss   vss   rhigh         w=1u   l=120u
+XCmid   mid   vss   cap_cmim            w=25u  l=25u
+
+* 5 uA into the level-shift diodes from a PMOS mirror, 5 uA out of them
+XMm3    x3    gm    vss   vss  sg13_hv_nmos  w=8u   l=2u   ng=2
+XMc3    pg    iref  x3    vss  sg13_hv_nmos  w=2u   l=1u
+XMpd    pg    pg    vdd   vdd  sg13_hv_pmos  w=16u  l=2u   ng=2
+XMps    ga    pg    vdd   vdd  sg13_hv_pmos  w=16u  l=2u   ng=2
+XMns    xs    gm    vss   vss  sg13_hv_nmos  w=8u   l=2u   ng=2
+XMcs    gb    iref  xs    vss  sg13_hv_nmos  w=2u   l=1u
+
+* level shift, mid sits between the diodes
+* The PMOS devices sit in their own wells, tied to the source, because the
+* body effect at 1.65 V leaves the sink at gb without headroom.
+XMna    ga    ga    mid   vss  sg13_hv_nmos  w=4u   l=1u
+XMpa    gb    gb    mid   mid  sg13_hv_pmos  w=10u  l=1u   ng=2
+
+* followers, six times the diode current
+XMno    vdd   ga    vcm   vss  sg13_hv_nmos  w=24u  l=1u   ng=4
+XMpo    vss   gb    vcm   vcm  sg13_hv_pmos  w=60u  l=1u   ng=6
+
+* decoupling, about 5 pF
+XCvcm   vcm   vss   cap_cmim            w=58u  l=58u
+.ends bias

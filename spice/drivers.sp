@@ -1,0 +1,49 @@
+* ============================================================================
+* drivers.sp: rail-to-rail XOR driver with matched complementary outputs
+* ============================================================================
+.subckt drivers d ph q qb vdd vss
+
+* ----------------------------------------------------------------------------
+* Data, both polarities
+* ----------------------------------------------------------------------------
+* These inverters, not the phase line, charge the output gates through the
+* selected transmission gate, which keeps the load on ph small.
+XMDnn      dn     d      vss    vss  sg13_hv_nmos  w=2u     l=0.45u
+XMDnp      dn     d      vdd    vdd  sg13_hv_pmos  w=7u     l=0.4u
+XMDtn      dt     dn     vss    vss  sg13_hv_nmos  w=2u     l=0.45u
+XMDtp      dt     dn     vdd    vdd  sg13_hv_pmos  w=7u     l=0.4u
+
+* ----------------------------------------------------------------------------
+* Phase and its aligned complement
+* ----------------------------------------------------------------------------
+* The always-on transmission gate matches the inverter delay, so every
+* select gate turns on and off at the same moment.
+XMPnn      phn    ph     vss    vss  sg13_hv_nmos  w=1.5u   l=0.45u
+XMPnp      phn    ph     vdd    vdd  sg13_hv_pmos  w=3.75u  l=0.4u
+XMPtn      ph     vdd    pht    vss  sg13_hv_nmos  w=1u     l=0.45u
+XMPtp      ph     vss    pht    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
+
+* ----------------------------------------------------------------------------
+* Select, x = ph ? dt : dn and xn = ph ? dn : dt
+* ----------------------------------------------------------------------------
+* The PMOS is five times the NMOS width. One output always moves through an
+* NMOS pass and the other through a PMOS pass, and this ratio equalizes the
+* two, which sets the q to qb skew.
+XMXan      dt     pht    x      vss  sg13_hv_nmos  w=2u     l=0.45u
+XMXap      dt     phn    x      vdd  sg13_hv_pmos  w=10u    l=0.4u
+XMXbn      dn     phn    x      vss  sg13_hv_nmos  w=2u     l=0.45u
+XMXbp      dn     pht    x      vdd  sg13_hv_pmos  w=10u    l=0.4u
+XMYan      dn     pht    xn     vss  sg13_hv_nmos  w=2u     l=0.45u
+XMYap      dn     phn    xn     vdd  sg13_hv_pmos  w=10u    l=0.4u
+XMYbn      dt     phn    xn     vss  sg13_hv_nmos  w=2u     l=0.45u
+XMYbp      dt     pht    xn     vdd  sg13_hv_pmos  w=10u    l=0.4u
+
+* ----------------------------------------------------------------------------
+* Output stages
+* ----------------------------------------------------------------------------
+* sized for about 3 ns edges into 2.34 pF
+XMQn       q      x      vss    vss  sg13_hv_nmos  w=5u     l=0.45u ng=2
+XMQp       q      x      vdd    vdd  sg13_hv_pmos  w=12.5u  l=0.4u  ng=2
+XMBn       qb     xn     vss    vss  sg13_hv_nmos  w=5u     l=0.45u ng=2
+XMBp       qb     xn     vdd    vdd  sg13_hv_pmos  w=12.5u  l=0.4u  ng=2
+.ends drivers

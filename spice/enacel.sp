@@ -1,0 +1,45 @@
+* ============================================================================
+* enacel.sp: second-order SC sigma-delta capacitance-to-digital converter
+* ============================================================================
+.subckt enacel VDD VSS CLK RST_N IREF EXP EXN SNSP SNSN BS
+
+* ----------------------------------------------------------------------------
+* clocks and bias
+* ----------------------------------------------------------------------------
+Xclk   CLK RST_N p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb VDD VSS clockgen
+Xbias  IREF vcm ib1 ib2 VDD VSS bias
+
+* ----------------------------------------------------------------------------
+* excitation
+* ----------------------------------------------------------------------------
+Xexc   VSS p2 EXP EXN VDD VSS drivers
+
+* ----------------------------------------------------------------------------
+* loop
+* ----------------------------------------------------------------------------
+Xint1  SNSP SNSN x1p x1n dac1p dac1n vcm ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb
++      rst rstb VDD VSS integ1
+Xint2  x1p x1n x2p x2n dac2p dac2n vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
++      rst rstb VDD VSS integ2
+Xcmp   x2p x2n lat v vb VDD VSS comparator
+Xreg   v p1 RST_N BS bsb VDD VSS bitreg
+Xdac1  BS p2 dac1p dac1n VDD VSS drivers
+Xdac2  v  p2 dac2p dac2n VDD VSS drivers
+
+* ----------------------------------------------------------------------------
+* wire loads
+* ----------------------------------------------------------------------------
+XWp1   p1   VSS cparasitic c=60f
+XWp1b  p1b  VSS cparasitic c=60f
+XWp2   p2   VSS cparasitic c=60f
+XWp2b  p2b  VSS cparasitic c=60f
+XWp1e  p1e  VSS cparasitic c=40f
+XWp1eb p1eb VSS cparasitic c=40f
+XWp2e  p2e  VSS cparasitic c=40f
+XWp2eb p2eb VSS cparasitic c=40f
+XWvcm  vcm  VSS cparasitic c=50f
+XWx2p  x2p  VSS cparasitic c=20f
+XWx2n  x2n  VSS cparasitic c=20f
+XWd1p  dac1p VSS cparasitic c=20f
+XWd1n  dac1n VSS cparasitic c=20f
+.ends enacel

@@ -1,0 +1,198 @@
+# ============================================================================
+# test_measure.py: known answers for the measurement code
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from enacel import kit, measure
+
+
+# ----------------------------------------------------------------------------
+# waveforms and sampling
+# ----------------------------------------------------------------------------
+def write_wave(path, time, value):
+    path.write_text("".join(f"{t:.9e} {v:.6e}\n" for t, v in zip(time, value)))
+
+
+def square_bits(path, bits, period=400e-9, vdd=3.3, delay=0.1):
+    """A rail-to-rail stream whose cycle k holds bits[k] after `delay` of a cycle."""
+    time, value = [0.0], [0.0]
+    level = 0.0
+    for k, bit in enumerate(bits):
+        edge = (k + delay) * period
+        time += [edge, edge + 1e-9]
+        value += [level, bit * vdd]
+        level = bit * vdd
+    time.append(len(bits) * period)
+    value.append(level)
+    write_wave(path, time, value)
+
+
+def test_sample_bits_reads_each_cycle(tmp_path):
+    pattern = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    square_bits(tmp_path / "bs.txt", pattern)
+    time, value = measure.read_waveform(tmp_path / "bs.txt")
+    bits = measure.sample_bits(time, value, 400e-9, 0, len(pattern), 0.75, 3.3)
+    assert list(bits) == pattern
+
+
+def test_sample_bits_rejects_a_mid_rail_level():
+    time = np.array([0, 1e-6])
+    value = np.array([1.65, 1.65])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_bits(time, value, 400e-9, 0, 2, 0.5, 3.3)
+
+
+def test_sample_bits_rejects_a_short_waveform():
+    time = np.array([0, 1e-6])
+    value = np.array([0.0, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_bits(time, value, 400e-9, 0, 10, 0.75, 3.3)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_waveform(tmp_path / "absent.txt")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "bs.txt"
+    path.write_text("0 0\n1e-9 3.3\n2e-9 abc\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_waveform(path)
+
+
+def test_truncated_row_fails(tmp_path):
+    path = tmp_path / "bs.txt"
+    path.write_text("0 0\n1e-9\n2e-9 3.3\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_waveform(path)
+
+
+def test_empty_waveform_fails(tmp_path):
+    path = tmp_path / "bs.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_waveform(path)
+
+
+# ----------------------------------------------------------------------------
+# density
+# ----------------------------------------------------------------------------
+def test_ideal_density_of_the_capacitor_ratio():
+    assert measure.ideal_density(0) == 0.5
+    assert measure.ideal_density(0.5, cref1=39e-15) == pytest.approx(0.625)
+    assert measure.ideal_density(-0.5, cref1=39e-15) == pytest.approx(0.375)
+    # Cref1 of 35.18 fF at +0.5 of full scale
+    assert measure.ideal_density(0.5, cref1=35.18e-15) == pytest.approx(0.6386, abs=1e-4)
+
+
+def test_weighted_density_of_a_known_pattern():
+    # ones only in the first half: the triangle puts exactly half its weight there
+    bits = [1] * 100 + [0] * 100
+    assert measure.density_weighted(bits) == pytest.approx(0.5)
+    assert measure.density_plain(bits) == pytest.approx(0.5)
+    # a one in the middle weighs 100 times a one at the edge
+    edge = [1] + [0] * 199
+    middle = [0] * 99 + [1] + [0] * 100
+    assert measure.density_weighted(middle) == pytest.approx(100 * measure.density_weighted(edge))
+
+
+def test_density_of_alternating_bits_is_exact():
+    bits = [1, 0] * 100
+    assert measure.density_weighted(bits) == pytest.approx(0.5, abs=1e-12)
+    assert measure.density_plain(bits) == pytest.approx(0.5, abs=1e-12)
+
+
+def test_density_error_takes_the_worse_of_plain_and_weighted():
+    # 20 stuck ones at the start, then a correct zero-input stream
+    late = [1] * 20 + [1, 0] * 90
+    ideal = 0.5
+    plain = measure.density_plain(late) - ideal
+    weighted = measure.density_weighted(late) - ideal
+    assert plain == pytest.approx(0.05)
+    assert weighted < 0.02
+    assert measure.density_error(late, ideal) == pytest.approx(0.05)
+    # the same stuck ones in the middle, where the weighted error is worse
+    middle = [1, 0] * 45 + [1] * 20 + [1, 0] * 45
+    assert measure.density_weighted(middle) - ideal > measure.density_plain(middle) - ideal
+    assert measure.density_error(middle, ideal) == pytest.approx(
+        measure.density_weighted(middle) - ideal)
+
+
+def test_density_error_is_a_magnitude():
+    low = [0] * 20 + [1, 0] * 90
+    assert measure.density_error(low, 0.5) == pytest.approx(0.05)
+
+
+def test_offset_sign_and_scale():
+    # one count in 200 is 2 % of full scale with Cref1 = 39 fF
+    assert measure.offset_pct_fs(0.505, 0.5, cref1=39e-15) == pytest.approx(2.0)
+    assert measure.offset_pct_fs(0.495, 0.5, cref1=39e-15) == pytest.approx(-2.0)
+
+
+def test_weights_need_two_samples():
+    with pytest.raises(measure.MeasurementError):
+        measure.triangular_weights(1)
+
+
+# ----------------------------------------------------------------------------
+# SNDR
+# ----------------------------------------------------------------------------
+def test_sndr_of_a_sine_with_known_noise():
+    count, rate, band = 8192, 2.5e6, 5e3
+    cycles = 7
+    n = np.arange(count)
+    amplitude = 1.0
+    rng = np.random.default_rng(1)
+    noise = rng.normal(0, 1e-3, count)
+    record = amplitude * np.sin(2 * math.pi * cycles * n / count) + noise
+    # in-band share of white noise is band / (rate / 2)
+    expected = 10 * math.log10((amplitude ** 2 / 2) / (1e-6 * band / (rate / 2)))
+    assert measure.sndr_db(record, rate, cycles, band) == pytest.approx(expected, abs=1.5)
+
+
+def test_sndr_halves_with_double_noise():
+    count, rate, band = 8192, 2.5e6, 5e3
+    n = np.arange(count)
+    rng = np.random.default_rng(2)
+    noise = rng.normal(0, 1e-3, count)
+    sine = np.sin(2 * math.pi * 7 * n / count)
+    one = measure.sndr_db(sine + noise, rate, 7, band)
+    two = measure.sndr_db(sine + 2 * noise, rate, 7, band)
+    assert one - two == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_sndr_rejects_a_signal_out_of_band():
+    n = np.arange(1024)
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr_db(np.sin(2 * math.pi * 100 * n / 1024), 2.5e6, 100, 5e3)
+
+
+def test_sndr_rejects_non_finite_samples():
+    record = np.ones(1024)
+    record[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr_db(record, 2.5e6, 1, 5e3)
+
+
+# ----------------------------------------------------------------------------
+# noise referral
+# ----------------------------------------------------------------------------
+def test_charge_noise_referral():
+    # 3.3 aC of differential charge at 3.3 V is 1 aF of sensor change
+    assert measure.charge_to_capacitance(3.3e-18, 3.3) == pytest.approx(1e-18)
+    # in band, white per-cycle noise keeps 1/OSR of its power
+    assert measure.inband_capacitance_noise(3.3e-18 * math.sqrt(250), 3.3, 250) == pytest.approx(1e-18)
+
+
+def test_noise_referral_rejects_a_bad_supply():
+    with pytest.raises(measure.MeasurementError):
+        measure.charge_to_capacitance(1e-18, 0)
+
+
+def test_kit_capacitors():
+    assert kit.cmim(5.05, 5.05) == pytest.approx(39.06e-15, rel=1e-3)
+    assert kit.cmim(5.05, 5.05, "slow") > kit.cmim(5.05, 5.05) > kit.cmim(5.05, 5.05, "fast")
