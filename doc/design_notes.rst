@@ -108,3 +108,75 @@ edge. The clock generator, drivers and bit register were redrawn with fewer
 devices and fewer stages in series (142 to 66, 36 to 20 and 30 to 15
 transistors), and the whole modulator went to 272 transistors and about
 2.2 CPU seconds a clock.
+
+2.4 Whole-circuit transient stops at a clock edge
+-------------------------------------------------
+
+Cause: the modulator transient stopped with 'Timestep too small' at a CLK
+edge, after 5 to 66 clocks, in every setting tried. With ``set ngdebug`` the
+solution is NaN at every node at that point, and the node that ngspice
+names is only the first in its list (vddi; clk with an ideal supply; IREF
+with ideal supply and clock). The same deck with every sg13_hv device swapped
+for a generic BSIM4 card, as a diagnostic outside the project, ran 60 clocks
+clean, so the NaN comes from the kit's PSP devices under ngspice, not from a
+floating node of the circuit. Removing any single block, the kit resistors,
+the decoupling capacitor, the 1 TOhm shunt or the wire loads did not stop
+it. Looser tolerances (reltol 2e-3 to 5e-3, abstol 1e-9 to 1e-11) made it
+stop sooner.
+
+Settings tried on 60 to 100 clocks at typ, each a direct ngspice run of the
+modulator deck with one thread:
+
+=========================================  ===============================
+Setting                                    Result
+=========================================  ===============================
+trap, largest step 20 ns                   stops at 9.2 us
+trap, largest step 1 to 10 ns              stops at 1.8 to 11 us
+trap, reltol 2e-3 or 3e-3                  stops at 0.6 to 2 us
+gear, largest step 20 ns                   stops at 6.4 us
+gear, reltol 1e-4, largest step 20 ns      stops at 9.6 us
+gear, largest step 5 or 10 ns              stops at 10.2 to 10.8 us
+gear with KLU, largest step 2 ns           stops at 19 to 26 us
+gear, largest step 2 ns, sparse solver     100 clocks clean
+gear with KLU, largest step 1 ns           100 clocks clean
+backward Euler                             too slow (3.8 us in 150 s)
+=========================================  ===============================
+
+Fix, partial: the modulator and startup decks use gear with a 2 ns largest
+step and ngspice's default sparse solver, the most robust setting found. The
+shorter ``integ1`` bench stopped at the same kind of edge at fast, at 9.2 us,
+2 ns after its last measurement, so it now ends at 9.198 us. The root cause
+inside the PSP evaluation was not found, and this stays open.
+
+With that setting, ``signoff sim signoff/enacel.toml modulator --corner typ
+--at dcfs=-0.5,0,0.5 --samples 0`` gave the following.
+
+==========  =====================================================================
+dcfs        Result
+==========  =====================================================================
+0           all 222 clocks, density 0.5000 weighted and plain, error 0.0000,
+            offset 0.00 % FS, power 1.642 mW, Cref1 39.06 fF
+-0.5        stops at 41.2 us (clock 103); the 80 clocks after the 20 settling
+            clocks give a plain density of 0.3750 against 0.3752
++0.5        stops at 30.2 us (clock 75); 52 clocks give 0.6346 against 0.6248
+==========  =====================================================================
+
+``signoff sim signoff/enacel.toml startup --corner typ`` stopped at 54.6 us
+(clock 136), after 103 counted clocks with a plain density of 0.6214 against
+0.6248. The partial figures come from the bitstreams that the stopped runs
+left (read with ``enacel.measure``). They show a working loop, but they are
+not the rows' figures, which need the full 200 clocks, and those rows stay in
+signoff/pending.
+
+2.5 Run time
+------------
+
+The first full 222-clock modulator transient at typ (dcfs = 0, the run
+above) took 18.1 minutes of wall time and about 18 CPU minutes, against the
+3 CPU minutes of the plan, with three other runs on the machine. The largest
+step of 2 ns that keeps the run alive sets most of the timepoints (about 200
+a clock plus the edges). CI runs 36 such transients (12 for density, 20
+mismatch samples for offset, 4 for start-up), so each is capped at 12 minutes
+in signoff/enacel.toml, which keeps CI near an hour on 8 cores. A run that
+reaches the cap fails and its rows stay in signoff/pending. CI is over the
+45 minutes that the plan allows for this reason.

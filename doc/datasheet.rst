@@ -1,0 +1,150 @@
+=================
+Enacel datasheet
+=================
+
+1 Description
+=============
+
+Enacel is a fully differential, second-order switched-capacitor sigma-delta
+capacitance-to-digital converter on IHP SG13G2, built from sg13_hv devices
+and run from one 3.3 V supply. It reads a capacitive MEMS accelerometer
+bridge open loop at 2.5 MHz (OSR 250, 5 kHz band) and gives a 1-bit stream
+whose density is D = 0.5 + dC / (4 Cref1), ratiometric to the supply.
+
+The first integrator is a correlated-double-sampling C/V stage around a
+recycling folded-cascode OTA with no-capacitor feed-forward (ota_rfc). Its
+integrating capacitor (1.5 pF) is switched on both plates, the input side
+opening first on p2e. The second integrator is a bottom-plate integrator
+around a plain folded cascode (ota_fc). A StrongARM comparator with an SR
+latch decides at the end of p1, a bit register gives the previous bit to the
+first DAC, and rail-to-rail drivers switch the excitation and both DACs.
+
+2 Blocks
+========
+
+The table below lists the blocks, one hand-written SPICE subcircuit each.
+
+===========  ========================================================  ============
+Cell         Function                                                  Transistors
+===========  ========================================================  ============
+ota_rfc      recycling folded cascode, NMOS quadruplet, K = 3, NCFF    26
+cmfb_sc      switched-capacitor CMFB with a reset state                 22
+integ1       CDS integrator, Cint1 1.5 pF, Cref1 39.06 fF, 2 pF loads   76
+ota_fc       folded cascode, 120 uA                                     18
+integ2       bottom-plate integrator, Cs2 200 fF, Ci2 400 fF            52
+comparator   StrongARM latch and NAND SR latch                          27
+bitreg       rising-edge register, cleared by RST_N                     15
+clockgen     non-overlapping phases, early phases, lat, reset buffers   66
+drivers      q = d XOR ph between the rails, three copies                20
+bias         IREF mirrors (20 and 10 uA), VCM divider with decoupling   16
+tgate        sg13_hv transmission gate                                  2
+===========  ========================================================  ============
+
+3 Characteristics
+=================
+
+The figures below come from the schematic, with the kit's junction areas and
+cparasitic wire loads, at the four corners of the specification: typ (tt,
+3.3 V, 27 C), slow (ss, 3.0 V, 105 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and
+slow_cold (ss, 3.0 V, -40 C, wcs). Each was printed by
+``signoff sim signoff/enacel.toml BENCH --corner CORNER``.
+
+3.1 First-integrator OTA
+------------------------
+
+The OTA1 figures are read in the integ1 network (p2, p1 and gap
+configurations) by the ``ota1_ac`` bench.
+
+=====================  ======  ======  ======  =========  =======
+Figure                 typ     slow    fast    slow_cold  Limit
+=====================  ======  ======  ======  =========  =======
+DC gain (dB)           79.7    77.9    80.7    80.3       >= 66
+UGF, p2 load (MHz)     55.2    47.1    63.9    51.5       >= 25
+Phase margin (deg)     72.0    66.9    75.3    70.8       >= 60
+CM margin (deg)        88.5    88.6    88.4    88.7       >= 45
+=====================  ======  ======  ======  =========  =======
+
+3.2 Second-integrator OTA
+-------------------------
+
+The OTA2 figures are read in the integ2 network by the ``ota2_ac`` bench.
+
+=====================  ======  ======  ======  =========  =======
+Figure                 typ     slow    fast    slow_cold  Limit
+=====================  ======  ======  ======  =========  =======
+DC gain (dB)           81.4    80.3    81.7    80.6
+UGF (MHz)              105.1   84.1    129.5   105.0
+Phase margin (deg)     66.4    68.7    64.6    68.4       >= 60
+CM margin (deg)        76.0    76.5    75.5    75.7       >= 45
+=====================  ======  ======  ======  =========  =======
+
+3.3 Noise
+---------
+
+The in-band capacitance noise is an estimate. ngspice has no periodic noise
+analysis, so the ``noise`` bench runs ``.noise`` on integ1 held in p1 and in
+p2, integrates the noise at the sense nodes and at x1 from 100 kHz to 10 GHz,
+refers each to charge (C_x for p1, Cint1 (1 - beta) for p2), and takes
+1/OSR of the total per-cycle power.
+
+=====================  ======  ======  ======  =========  =======
+Figure                 typ     slow    fast    slow_cold  Limit
+=====================  ======  ======  ======  =========  =======
+Noise, estimate (aF)   5.54    6.95    4.49    5.22       <= 10
+=====================  ======  ======  ======  =========  =======
+
+3.4 First integrator, clocks and comparator
+-------------------------------------------
+
+The ``integ1`` bench runs two integ1 copies from the real clockgen, puts
+x1 = +-0.25 V on them and measures the leak over 20 cycles and the step in
+each phase. The ``clockgen`` bench drives CLK through 50 Ohm with 1 ns edges.
+
+=================================  ======  ======  ======  =========  =========
+Figure                             typ     slow    fast    slow_cold  Limit
+=================================  ======  ======  ======  =========  =========
+integ1 retention per cycle         0.9995  0.9995  0.9994  0.9995     >= 0.999
+integ1 step overshoot, p1 (%)      0.17    3.80    0.01    0.65       <= 10
+integ1 step overshoot, p2 (%)      0.06    0.00    0.06    0.01       <= 10
+p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
+p2 fall to p1e rise (ns)           3.69    4.77    2.86    4.44       >= 1
+gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
+gap p2 to p1 (ns)                  3.66    4.68    2.87    4.40       2 to 10
+=================================  ======  ======  ======  =========  =========
+
+3.5 Whole modulator
+-------------------
+
+The ``modulator`` bench runs the top cell with the bench sensor for 20 + 200
+clocks after reset and prints the triangular weighted and plain densities,
+the density error (the larger of the two errors), the offset and the supply
+power. Only the dcfs = 0 run at typ reached the end, in
+``signoff sim signoff/enacel.toml modulator --corner typ --at dcfs=-0.5,0,0.5
+--samples 0``. The other runs stop with 'Timestep too small' on a NaN in the
+kit's PSP devices (design notes, section 2.4), so the rows of this section are
+listed in signoff/pending.
+
+=========================  ===========  ==========================
+Figure at typ, dcfs = 0    Value        Limit
+=========================  ===========  ==========================
+Density, weighted          0.5000       ideal 0.5000
+Density, plain             0.5000
+Density error              0.0000       <= 0.03
+Offset                     0.00 % FS    -5 to 5 (mean and 3 sigma)
+Supply power               1.642 mW     <= 4.5
+Cref1 at this corner       39.06 fF
+=========================  ===========  ==========================
+
+The capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1), with
+Cref1 = 39.06 fF from the kit's typical cap_cmim terms. It is 0.3752, 0.5000
+and 0.6248 at -0.5, 0 and +0.5 of full scale.
+
+
+4 Not yet measured or built
+===========================
+
+Everything that is not met, not measured or not built is listed in
+signoff/pending, which CI prints. This covers the real-number model and its
+benches (agreement and SNDR), the sinc3 decimator with its bench, reset test
+and flow, the OTA1 layout with its extracted netlist, and the remaining
+planted faults.

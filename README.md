@@ -41,7 +41,28 @@ junction areas and cparasitic wire loads), each from the `signoff sim` run
 named beside it in the datasheet, doc/datasheet.rst. Rows not met, not yet
 measured or not yet built are listed in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+The table below gives the main figures at the four corners of the
+specification (typ, slow, fast, slow_cold). All are schematic figures from
+`signoff sim signoff/enacel.toml BENCH --corner CORNER`.
+
+| Figure | Bench | Result | Limit |
+|---|---|---|---|
+| OTA1 DC gain | ota1_ac | 77.9 to 80.7 dB | 66 dB or more |
+| OTA1 UGF with the p2 load | ota1_ac | 47.1 to 63.9 MHz | 25 MHz or more |
+| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | 66.9 to 75.3 deg | 60 deg or more |
+| OTA1 common-mode margin | ota1_ac | 88.4 to 88.7 deg | 45 deg or more |
+| OTA2 phase margin | ota2_ac | 64.6 to 68.7 deg | 60 deg or more |
+| OTA2 common-mode margin | ota2_ac | 75.5 to 76.5 deg | 45 deg or more |
+| In-band capacitance noise (estimate) | noise | 4.49 to 6.95 aF | 10 aF or less |
+| integ1 retention per cycle | integ1 | 0.9994 to 0.9995 | 0.999 or more |
+| Late to early non-overlap | clockgen | 2.86 to 4.78 ns | 1 ns or more |
+| Density error at dcfs = 0, typ | modulator | 0.0000 | 0.03 or less |
+| Supply power at dcfs = 0, typ | modulator | 1.642 mW | 4.5 mW or less |
+
+The modulator transient at dcfs = 0 ran its 222 clocks at typ. At -0.5 and
++0.5 of full scale, at the other corners and in start-up, ngspice stops the
+run partway with 'Timestep too small' on a NaN in the kit's PSP devices, so
+those rows are not measured yet (Enacel design notes, section 2.4).
 
 ## Use
 
