@@ -110,6 +110,11 @@ p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
 p2 fall to p1e rise (ns)           3.69    4.77    2.86    4.44       >= 1
 gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
 gap p2 to p1 (ns)                  3.66    4.68    2.87    4.40       2 to 10
+comparator, 1 mV decision (ns)     0.57    0.89    0.38    0.64       <= 10
+EXP/EXN crossing skew (ns)         0.02    0.17    0.16    0.12       <= 0.5
+ota_rfc bias current (uA)          20.11   20.20   20.11   20.03      19 to 21
+ota_fc bias current (uA)           10.06   10.10   10.06   10.02      9.5 to 10.5
+integ2 gain a2                     0.4993  0.4991  0.4995  0.4992     0.49 to 0.51
 =================================  ======  ======  ======  =========  =========
 
 3.5 Whole modulator

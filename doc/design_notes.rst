@@ -178,5 +178,10 @@ step of 2 ns that keeps the run alive sets most of the timepoints (about 200
 a clock plus the edges). CI runs 36 such transients (12 for density, 20
 mismatch samples for offset, 4 for start-up), so each is capped at 12 minutes
 in signoff/enacel.toml, which keeps CI near an hour on 8 cores. A run that
-reaches the cap fails and its rows stay in signoff/pending. CI is over the
-45 minutes that the plan allows for this reason.
+reaches the cap fails and its rows stay in signoff/pending.
+
+A whole ``.ci/run`` on a clean clone took 31.7 minutes and ended SIGNOFF
+OPEN. Of its 37 modulator and start-up transients, 30 stopped on the NaN
+between 1.4 and 58 us and 7 reached the 12-minute cap (among them the typ
+dcfs = 0 run that completes when run alone), so CI measured none of the
+modulator rows.
