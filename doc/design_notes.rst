@@ -11,9 +11,9 @@ Figures name the command that made them. All figures are from the schematic.
 1.1 ota_rfc
 -----------
 
-Cause: with a 1 GOhm-free bench, six or nine OTA copies in one deck lost
-their operating point, and ngspice fell back to an unsettled transient that
-reported a false 29 MHz UGF at slow_cold.
+Cause: with six or nine OTA copies in one deck the operating point failed,
+and ngspice fell back to an unsettled transient that reported a false 29 MHz
+UGF at slow_cold.
 Fix: one OTA instance in ``ota1_ac``, run phase by phase with ``alter``, a
 1 TOhm shunt on every node, and a check that voids both margins if the output
 common mode is more than 0.1 V off vcm.
@@ -180,8 +180,9 @@ mismatch samples for offset, 4 for start-up), so each is capped at 12 minutes
 in signoff/enacel.toml, which keeps CI near an hour on 8 cores. A run that
 reaches the cap fails and its rows stay in signoff/pending.
 
-A whole ``.ci/run`` on a clean clone took 31.7 minutes and ended SIGNOFF
-OPEN. Of its 37 modulator and start-up transients, 30 stopped on the NaN
+A whole ``.ci/run`` on a clean clone took 30.7 minutes and ended SIGNOFF
+OPEN, with 20 of the 35 spec items met and every other one listed in
+signoff/pending. Of its 37 modulator and start-up transients, 30 stopped on the NaN
 between 1.4 and 58 us and 7 reached the 12-minute cap (among them the typ
 dcfs = 0 run that completes when run alone), so CI measured none of the
 modulator rows.

@@ -59,7 +59,7 @@ specification (typ, slow, fast, slow_cold). All are schematic figures from
 | Density error at dcfs = 0, typ | modulator | 0.0000 | 0.03 or less |
 | Supply power at dcfs = 0, typ | modulator | 1.642 mW | 4.5 mW or less |
 
-A whole `.ci/run` on a clean clone took 31.7 minutes and ended SIGNOFF OPEN.
+A whole `.ci/run` on a clean clone took 30.7 minutes and ended SIGNOFF OPEN.
 The modulator transient at dcfs = 0 ran its 222 clocks at typ when run alone. At -0.5 and
 +0.5 of full scale, at the other corners and in start-up, ngspice stops the
 run partway with 'Timestep too small' on a NaN in the kit's PSP devices, so
