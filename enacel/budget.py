@@ -16,7 +16,6 @@ BOLTZMANN = 1.380649e-23
 # ----------------------------------------------------------------------------
 # design values
 # ----------------------------------------------------------------------------
-OTA1_INPUT_CAP = 0.10e-12
 CS2 = kit.cmim(11.49, 11.49)
 CI2 = kit.cmim(16.28, 16.28)
 CREF2 = kit.cmim(2.58, 2.58)
@@ -29,7 +28,7 @@ SWITCH_RON = 1.5e3
 
 
 def sense_node_cap():
-    return 2 * kit.CS_REST + kit.SENSE_PARASITIC + kit.CREF1 + OTA1_INPUT_CAP
+    return kit.SENSE_NODE_CAP
 
 
 def loop_coefficients(vdd=kit.VDD, cref1=kit.CREF1, cint1=kit.CINT1):

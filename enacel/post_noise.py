@@ -11,9 +11,6 @@ import sys
 
 from enacel import kit, measure
 
-# sense node: sensor, pad, Cref1 and the OTA1 input pair
-OTA1_INPUT_CAP = 0.10e-12
-SENSE_NODE_CAP = 2 * kit.CS_REST + kit.SENSE_PARASITIC + kit.CREF1 + OTA1_INPUT_CAP
 
 
 def read_figures(text, names):
@@ -38,8 +35,8 @@ def main():
 
     # x1 noise at the end of p2 is held on Cint1 less the share that the
     # next auto-zero clears from the sense node, a factor 1 - beta
-    beta = kit.CINT1 / (kit.CINT1 + SENSE_NODE_CAP)
-    charge_p1 = SENSE_NODE_CAP * figures["vn_p1_uv"] * 1e-6
+    beta = kit.CINT1 / (kit.CINT1 + kit.SENSE_NODE_CAP)
+    charge_p1 = kit.SENSE_NODE_CAP * figures["vn_p1_uv"] * 1e-6
     charge_p2 = kit.CINT1 * (1 - beta) * figures["vn_p2_uv"] * 1e-6
     total = (charge_p1 ** 2 + charge_p2 ** 2) ** 0.5
     print("note: estimate from .noise of both phases, not a periodic noise analysis")
