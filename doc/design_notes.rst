@@ -71,6 +71,20 @@ diode's body effect and the uncascoded sink.
 Fix: PMOS wells tied to their sources and a cascode on the sink, vcm within
 4 mV of VDD/2 at every corner.
 
+Cause: the comparator clock lat came out inverted, high during p1, because
+three inverters followed its NOR.
+Fix: two inverters.
+
+Cause: the redrawn clock generator gave a 2.17 ns gap at fast and a 2.04 ns
+early lead at slow with its first resistor lengths.
+Fix: feedback rppd lengthened from 40 to 60 um and lead rppd shortened from
+26 to 22 um, giving gaps of 2.86 to 4.68 ns and leads of 1.07 to 1.81 ns.
+
+Cause: the redrawn drivers had 0.117 ns of EXP/EXN skew at typ, the
+NMOS-pass path being faster than the PMOS-pass path.
+Fix: select PMOS 2u/10u, ph inverter 1.5u/3.75u and data-buffer PMOS 7u,
+0.024 ns at typ and 0.17 ns or less at the other corners.
+
 Cause: the bit register failed to capture a 0 at slow_cold, its master node
 stuck at 1.54 V below the NAND threshold.
 Fix: a stronger PMOS pass and a NAND with a 3u PMOS, which pass at all four
@@ -93,6 +107,14 @@ Fix: ``.tran 1n T 0 20n`` with default tolerances, 1 min 6 s; the
 Cause: the switched-capacitor CMFB has no DC path, so in ``.op`` the 1 TOhm
 shunt pulled cmc to ground and both OTA outputs to the rail.
 Fix: a copy of the CM loop sets cmc at DC through a noiseless 1 GOhm.
+
+Cause: the first noise deck named a source with no AC value as the noise
+input, and ngspice ran no noise analysis.
+Fix: a separate source with ``ac 1`` as the input.
+
+Cause: the first ``ota1_ac`` deck swapped p1 and p2 in the instance ports,
+so both switch sets were on at once.
+Fix: one OTA instance whose phase levels the control block sets.
 
 Cause: ``onoise_total`` is an rms voltage, and the first post script took its
 square root a second time.
