@@ -121,35 +121,61 @@ integ2 gain a2                     0.4993  0.4991  0.4995  0.4992     0.49 to 0.
 -------------------
 
 The ``modulator`` bench runs the top cell with the bench sensor for 20 + 200
-clocks after reset and prints the triangular weighted and plain densities,
-the density error (the larger of the two errors), the offset and the supply
-power. Only the dcfs = 0 run at typ reached the end, in
-``signoff sim signoff/enacel.toml modulator --corner typ --at dcfs=-0.5,0,0.5
---samples 0``. The other runs stop with 'Timestep too small' on a NaN in the
-kit's PSP devices (design notes, section 2.4), so the rows of this section are
-listed in signoff/pending.
+clocks after reset, in checkpointed segments of 10 clocks, and prints the
+triangular weighted and plain densities, the density error (the larger of
+the two errors), the supply power over the 200 counted clocks and the corner's
+Cref1. The capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1),
+with Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
+0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The runs were
+``signoff sim signoff/enacel.toml modulator --corner CORNER --at
+dcfs=-0.5,0,0.5 --samples 0`` (fast +0.5 and slow_cold +0.5 as separate runs
+with ``--at dcfs=0.5``, and the slow_cold run at -0.5 and 0 read from its own
+command logs).
 
-=========================  ===========  ==========================
-Figure at typ, dcfs = 0    Value        Limit
-=========================  ===========  ==========================
-Density, weighted          0.5000       ideal 0.5000
-Density, plain             0.5000
-Density error              0.0000       <= 0.03
-Offset                     0.00 % FS    -5 to 5 (mean and 3 sigma)
-Supply power               1.642 mW     <= 4.5
-Cref1 at this corner       39.06 fF
-=========================  ===========  ==========================
+=========  =====  ========  =======  ======  =======  ======  =======
+Corner     dcfs   Weighted  Plain    Error   Power    Cref1   Highest
+                                             (mW)     (fF)    rung
+=========  =====  ========  =======  ======  =======  ======  =======
+typ        -0.5   0.37545   0.375    0.0003  1.645    39.06   1 ns
+typ        0      0.50000   0.500    0.0000  1.642    39.06   1 ns
+typ        +0.5   0.62455   0.625    0.0003  1.645    39.06   1 ns
+slow       -0.5   0.38653   0.390    0.0148  1.512    42.90   2 ns
+slow       0      0.50000   0.500    0.0000  1.509    42.90   2 ns
+slow       +0.5   0.61347   0.610    0.0148  1.512    42.90   2 ns
+fast       -0.5   0.36168   0.365    0.0135  1.779    35.23   0.25 ns
+fast       0      0.50000   0.500    0.0000  1.776    35.23   1 ns
+fast       +0.5   0.63832   0.635    0.0135  1.779    35.23   0.25 ns
+slow_cold  -0.5   0.38644   0.385    0.0112  1.363    42.88   0.5 ns
+slow_cold  0      0.50000   0.500    0.0000  1.361    42.88   1 ns
+slow_cold  +0.5   0.61356   0.615    0.0112  1.363    42.88   1 ns
+=========  =====  ========  =======  ======  =======  ======  =======
 
-The capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1), with
-Cref1 = 39.06 fF from the kit's typical cap_cmim terms. It is 0.3752, 0.5000
-and 0.6248 at -0.5, 0 and +0.5 of full scale.
+The density error limit is 0.03 at every corner and the power limit 4.5 mW
+at typ. The offsets at slow, fast and slow_cold are the cap_cmim corner term
+of Cref1 against the fixed bench sensor (0.011 at slow and 0.014 at fast in
+the plan's budget), and the plain mean adds up to 0.004 to it.
 
+The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
+from an operating point solved at VDD = 0, releases reset at 11.75 clocks
+and counts 200 clocks from clock 32, at +0.5 of full scale. The runs were
+``signoff sim signoff/enacel.toml startup --corner CORNER``.
+
+=========  ========  =======  ======  =======
+Corner     Weighted  Plain    Error   Highest
+                                      rung
+=========  ========  =======  ======  =======
+typ        0.62455   0.625    0.0003  1 ns
+slow       0.61347   0.610    0.0148  2 ns
+fast       0.63832   0.635    0.0135  0.25 ns
+slow_cold  0.61356   0.615    0.0112  2 ns
+=========  ========  =======  ======  =======
 
 4 Not yet measured or built
 ===========================
 
 Everything that is not met, not measured or not built is listed in
-signoff/pending, which CI prints. This covers the real-number model and its
-benches (agreement and SNDR), the sinc3 decimator with its bench, reset test
-and flow, the OTA1 layout with its extracted netlist, and the remaining
-planted faults.
+signoff/pending, which CI prints. This covers the front-end offset bench and
+its 20 mismatch samples, the real-number model and its benches (agreement
+and SNDR), the sinc3 decimator with its bench, reset test and flow, the OTA1
+layout with its extracted netlist, the remaining planted faults, and the
+open faults L1, L2 and L5 of the design review.

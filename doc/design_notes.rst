@@ -164,47 +164,124 @@ gear with KLU, largest step 1 ns           100 clocks clean
 backward Euler                             too slow (3.8 us in 150 s)
 =========================================  ===============================
 
-Fix, partial: the modulator and startup decks use gear with a 2 ns largest
-step and ngspice's default sparse solver, the most robust setting found. The
-shorter ``integ1`` bench stopped at the same kind of edge at fast, at 9.2 us,
-2 ns after its last measurement, so it now ends at 9.198 us. The root cause
-inside the PSP evaluation was not found, and this stays open.
+Fix: the modulator and startup benches run as checkpointed segments
+(section 2.6), with gear, a 2 ns largest step and ngspice's default sparse
+solver as the first rung, the most robust single setting found. The shorter
+``integ1`` bench stopped at the same kind of edge at fast, at 9.2 us, 2 ns
+after its last measurement, so it ends at 9.198 us. The root cause inside
+the PSP evaluation was not found.
 
-With that setting, ``signoff sim signoff/enacel.toml modulator --corner typ
---at dcfs=-0.5,0,0.5 --samples 0`` gave the following.
-
-==========  =====================================================================
-dcfs        Result
-==========  =====================================================================
-0           all 222 clocks, density 0.5000 weighted and plain, error 0.0000,
-            offset 0.00 % FS, power 1.642 mW, Cref1 39.06 fF
--0.5        stops at 41.2 us (clock 103); the 80 clocks after the 20 settling
-            clocks give a plain density of 0.3750 against 0.3752
-+0.5        stops at 30.2 us (clock 75); 52 clocks give 0.6346 against 0.6248
-==========  =====================================================================
-
-``signoff sim signoff/enacel.toml startup --corner typ`` stopped at 54.6 us
-(clock 136), after 103 counted clocks with a plain density of 0.6214 against
-0.6248. The partial figures come from the bitstreams that the stopped runs
-left (read with ``enacel.measure``). They show a working loop, but they are
-not the rows' figures, which need the full 200 clocks, and those rows stay in
-signoff/pending.
+Before the segments existed, ``signoff sim signoff/enacel.toml modulator
+--corner typ --at dcfs=-0.5,0,0.5 --samples 0`` completed only at dcfs = 0.
+The run at -0.5 stopped at 41.2 us (clock 103) and the one at +0.5 at 30.2 us
+(clock 75). The start-up run stopped at 54.6 us (clock 136).
 
 2.5 Run time
 ------------
 
-The first full 222-clock modulator transient at typ (dcfs = 0, the run
-above) took 18.1 minutes of wall time and about 18 CPU minutes, against the
-3 CPU minutes of the plan, with three other runs on the machine. The largest
-step of 2 ns that keeps the run alive sets most of the timepoints (about 200
-a clock plus the edges). CI runs 36 such transients (12 for density, 20
-mismatch samples for offset, 4 for start-up), so each is capped at 12 minutes
-in signoff/enacel.toml, which keeps CI near an hour on 8 cores. A run that
-reaches the cap fails and its rows stay in signoff/pending.
+The first full modulator transient at typ (dcfs = 0, unsegmented) took 18.1
+minutes of wall time, against the 3 CPU minutes of the plan. The same deck,
+run again for 223 clocks with six to eight other runs on the 8 cores, took
+31.3 CPU minutes (1876 s of transient analysis, 98272 timepoints). The cause
+of the difference between the two timings was not looked into; every later
+figure in these notes was taken with the machine loaded in the same way.
 
-A whole ``.ci/run`` on a clean clone took 30.7 minutes and ended SIGNOFF
-OPEN, with 20 of the 35 spec items met and every other one listed in
-signoff/pending. Of its 37 modulator and start-up transients, 30 stopped on the NaN
-between 1.4 and 58 us and 7 reached the 12-minute cap (among them the typ
-dcfs = 0 run that completes when run alone), so CI measured none of the
-modulator rows.
+One 10-clock segment at typ accepts about 450 timepoints a clock. About 200
+come from the 2 ns largest step, and about 120 fall in the 10 ns after each
+CLK edge, where the clock generator, the drivers, the comparator and the
+switches move one after another. Each point takes 4.2 Newton iterations, and
+device evaluation is 75 of the 90 s (the PSP devices bring seven internal
+nodes each, so the matrix holds about 2450 rows for 272 transistors). Solver
+options were tried on that segment (``ngspice -b`` of the saved segment deck,
+one thread).
+
+=========================================  ==========  ==========================
+Option, with gear and 2 ns                 CPU time    Result at the segment end
+=========================================  ==========  ==========================
+none                                       86 s        reference
+trtol=14                                   72 s        same bits, x1 within 4 uV
+reltol=2e-3                                72 s        same bits, x1 within 2 uV
+chgtol=1e-13 abstol=1e-10                  71 s        same bits, x1 within 11 uV
+largest step 5 ns                          75 s        same bits
+tstep 10 ns                                86 s        same points
+trtol=14 with chgtol and abstol            39 s        wrong bits, x1 collapsed
+=========================================  ==========  ==========================
+
+None was adopted. Each single option saves less than a fifth, and the only
+large saving came with a wrong result, so the default tolerances stay and the
+run time is taken as it is. Fewer devices switching at each edge is the
+remaining lever.
+
+2.6 Checkpointed whole-circuit runs
+-----------------------------------
+
+Cause: the stops of section 2.4 fall on different clocks from run to run, and
+once Newton has diverged ngspice retries from the diverged iterate, so no
+single setting carries 222 clocks.
+Fix: ``enacel.checkpoint`` runs the modulator and start-up benches as
+segments of 10 clocks (the first ends just after reset is released). Each
+segment ends 10 ns before a rising CLK edge, late in p2, and writes every
+circuit node to a binary raw file. The next segment starts from those
+voltages through ``.ic``, solved by an operating point, with its clock
+delayed 10 ns and reset held released. About 175 nodes take ``.ic``: the
+PSP internal nodes, branch currents and the nodes that bench sources drive
+do not. A segment that stops, or leaves a NaN, is run again alone from the
+same checkpoint with the next rung of a fixed ladder of largest steps (2, 1,
+0.5, 0.25 and 0.125 ns, gear throughout), and a segment that exhausts the ladder
+fails the run. Bits and supply power are joined over the segments, with the
+repeated point at each join dropped.
+
+A segmented run matches an unsegmented one. At typ and dcfs = 0 the
+unsegmented deck above completed 223 clocks, and its 200 counted bits are
+identical to those of the segmented run. Over the first three segments of
+the same netlist, the differential x1 at each checkpoint is within 1 uV of
+the unsegmented run and x2 within 7 uV, and the common mode within 0.1 mV.
+At +0.5 of full scale the segmented run gives a weighted density of 0.62455,
+equal to the figure of an earlier prototype of this scheme.
+
+Most segments finish on the first rung. The table below lists the segments
+that needed a smaller largest step in each run of section 3.5 of the
+datasheet (segment numbers count from 1; segment 1 ends at clock 3 for the
+modulator and at clock 13 for start-up, and every later one holds 10
+clocks), with the CPU time of the whole run.
+
+=========  ===========  ==========================================  ========
+Corner     Run          Segments and rung used                      CPU min
+=========  ===========  ==========================================  ========
+typ        dcfs -0.5    11 at 1 ns                                  34.6
+typ        dcfs 0       22 and 23 at 1 ns                           35.4
+typ        dcfs +0.5    16 at 1 ns                                  34.3
+typ        startup      16 at 1 ns                                  34.5
+slow       dcfs -0.5    none                                        28.8
+slow       dcfs 0       none                                        28.6
+slow       dcfs +0.5    none                                        28.7
+slow       startup      none                                        28.4
+fast       dcfs -0.5    3 and 7 at 1 ns, 2 and 13 at 0.5 ns,        43.6
+                        20 at 0.25 ns
+fast       dcfs 0       5, 8 and 15 at 1 ns                         33.4
+fast       dcfs +0.5    16 at 1 ns, 23 at 0.5 ns, 20 at 0.25 ns     44.2
+fast       startup      1 and 18 at 1 ns, 11 and 23 at 0.5 ns,      42.1
+                        7 at 0.25 ns
+slow_cold  dcfs -0.5    10, 12, 15 and 21 at 1 ns, 1 at 0.5 ns      33.2
+slow_cold  dcfs 0       2, 15, 16, 17 and 23 at 1 ns                33.7
+slow_cold  dcfs +0.5    10 at 1 ns                                  29.6
+slow_cold  startup      none                                        34.5
+=========  ===========  ==========================================  ========
+
+The fast corner needs the smallest steps, and three of its runs reached
+0.25 ns, the fourth rung. A fifth rung of 0.125 ns was added to the ladder
+after those runs, so that a segment has one more chance before the run
+fails. It has not been needed yet.
+
+2.7 Continuous integration time
+-------------------------------
+
+CI makes 16 whole-circuit runs (three inputs and start-up at four corners)
+of 28 to 44 CPU minutes each, about 550 CPU minutes in all, on 8 cores. A
+whole ``.ci/run`` therefore takes well over the 30 minutes that CI aims at.
+Packed onto 8 cores with the short benches beside them, that is an estimated
+75 to 90 minutes, inside the 120 minutes that a CI run may take but with
+little margin, and a machine with fewer cores would not finish in time. The
+runs cannot be shortened without dropping clocks or corners that the
+density and start-up rows need, so the fix has to come from a faster
+circuit (section 2.5).

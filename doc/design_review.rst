@@ -8,8 +8,10 @@ Enacel design review
 The plan was reviewed before design work by reading the specification and
 the plan only. Each fault below was found by working a concrete case through
 the plan, and the plan was changed to remove it. No limit was eased. The
-second group was found by a later reading of the plan and was checked against
-the first-cut transistors.
+second group (S) was found by a later reading of the plan and was checked
+against the first-cut transistors. The third group (L) came from a reading of
+the first transistor circuit, with short simulations of the loop and the OTA,
+and three of its five faults are still open.
 
 The table gives each failing case, its severity, the fix, and the test or run
 that covers it.
@@ -104,3 +106,40 @@ that covers it.
        errors in the modulator and startup benches. The weighted mean stays
        for offset and model agreement.
      - pytest ``test_density_error_takes_the_worse_of_plain_and_weighted``
+   * - L1
+     - The feed-forward pair of ota_rfc sits in parallel with the NMOS
+       cascodes, so the sinks below take its current back. Gm is 567.00 uS
+       with it and 566.88 uS without, and the margin moves by 0.07 deg.
+     - serious
+     - open: the feed-forward path is to act at the loop crossover, and
+       ``ota1_ac`` is to print the margin with and without the pair.
+     - not built yet, listed in signoff/pending (``l1_feedforward``)
+   * - L2
+     - The bias mirrors sit at the edge of triode at slow (Vds - Vdsat of
+       -0.024 to -0.040 V).
+     - minor
+     - open: more drop across the cascode resistor or a lower current
+       density, with a bias bench row of 0.1 V or more.
+     - not built yet, listed in signoff/pending (``l2_bias_headroom``)
+   * - L3
+     - The whole-circuit transient stops on a NaN from the kit's PSP devices
+       at a switching event, on a different clock from run to run.
+     - serious
+     - The modulator and startup benches run as checkpointed segments with a
+       fixed ladder of largest steps (design notes, section 2.6).
+     - ``modulator`` and ``startup`` benches at every corner, each run
+       printing its segments and the highest rung used
+   * - L4
+     - A 222-clock run costs far more than the plan's 3 CPU minutes, and the
+       first bench structure needed 48 such runs in CI.
+     - serious
+     - Offset moves to a short front-end bench and the model's agreement to
+       the modulator bench, so CI makes 16 whole-circuit runs. Their CPU
+       time and the CI time are recorded in the design notes, section 2.5.
+     - CI; the offset bench is not built yet (signoff/pending)
+   * - L5
+     - The DAC1 plates switch in 0.2 ns while EXP and EXN take 3 to 5 ns.
+     - minor
+     - open: match the DAC1 edges or show with the offset bench that the
+       skew costs nothing.
+     - not built yet, listed in signoff/pending (``l5_dac1_edges``)

@@ -37,13 +37,11 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 ## Results
 
 The figures below are from the schematic (transistors with the kit's
-junction areas and cparasitic wire loads), each from the `signoff sim` run
-named beside it in the datasheet, doc/datasheet.rst. Rows not met, not yet
+junction areas and cparasitic wire loads) at the four corners of the
+specification (typ, slow, fast, slow_cold). Each comes from
+`signoff sim signoff/enacel.toml BENCH --corner CORNER`, and the datasheet,
+doc/datasheet.rst, names the run behind every figure. Rows not met, not yet
 measured or not yet built are listed in signoff/pending, which CI prints.
-
-The table below gives the main figures at the four corners of the
-specification (typ, slow, fast, slow_cold). All are schematic figures from
-`signoff sim signoff/enacel.toml BENCH --corner CORNER`.
 
 | Figure | Bench | Result | Limit |
 |---|---|---|---|
@@ -56,14 +54,21 @@ specification (typ, slow, fast, slow_cold). All are schematic figures from
 | In-band capacitance noise (estimate) | noise | 4.49 to 6.95 aF | 10 aF or less |
 | integ1 retention per cycle | integ1 | 0.9994 to 0.9995 | 0.999 or more |
 | Late to early non-overlap | clockgen | 2.86 to 4.78 ns | 1 ns or more |
-| Density error at dcfs = 0, typ | modulator | 0.0000 | 0.03 or less |
-| Supply power at dcfs = 0, typ | modulator | 1.642 mW | 4.5 mW or less |
+| Density error at -0.5, 0 and +0.5 of full scale, typ | modulator | 0 to 0.00025 | 0.03 or less |
+| Density error, every corner | modulator | 0 to 0.0148 | 0.03 or less |
+| Density error after start-up from a dead supply | startup | 0.00025 to 0.0148 | 0.03 or less |
+| Supply power at typ | modulator | 1.642 to 1.645 mW | 4.5 mW or less |
 
-A whole `.ci/run` on a clean clone took 30.7 minutes and ended SIGNOFF OPEN.
-The modulator transient at dcfs = 0 ran its 222 clocks at typ when run alone. At -0.5 and
-+0.5 of full scale, at the other corners and in start-up, ngspice stops the
-run partway with 'Timestep too small' on a NaN in the kit's PSP devices, so
-those rows are not measured yet (Enacel design notes, section 2.4).
+At typ the weighted densities are 0.37545, 0.50000 and 0.62455 against the
+capacitor-ratio ideals of 0.37520, 0.5 and 0.62480. The errors at the other
+corners are mostly the cap_cmim corner term of Cref1 against the fixed bench
+sensor, as the plan predicts.
+
+Every whole-circuit run completes its clocks as checkpointed segments
+(`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
+switching events on a NaN from the kit's PSP devices. One 223-clock run costs
+28 to 44 CPU minutes, so a whole `.ci/run` takes well over an hour on 8 cores
+(Enacel design notes, sections 2.5 to 2.7).
 
 ## Use
 
@@ -91,7 +96,7 @@ the gm/ID tables in doc/gmid/ and their plot, and
 |---|---|
 | spice/ | one hand-written subcircuit a file |
 | benches/ | ngspice testbenches and the bench sensor |
-| enacel/ | Python: budget, gm/ID tables, measurement code and bench post scripts |
+| enacel/ | Python: budget, gm/ID tables, measurement code, checkpointed runs and bench post scripts |
 | signoff/ | sign-off configuration, the locked limits, pending items |
 | tests/ | pytest cases and planted faults |
 | doc/ | datasheet, design review, design notes, gm/ID tables and plots |
