@@ -28,6 +28,9 @@ LEAD = 10e-9
 LADDER = ("2n", "1n", "0.5n", "0.25n", "0.125n")
 METHOD = "gear"
 
+# slope of the Vcr ramp across XCr in the fixture (1 V in 100 ns)
+CREF_RAMP = 1 / 100e-9
+
 
 # ----------------------------------------------------------------------------
 # run plans
@@ -201,9 +204,8 @@ def ngspice(folder, name, text):
     path.write_text(text)
     (folder / "segment.raw").unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return done.returncode
+        subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
 
 def node_names(folder, header, netlist, dcfs, plan, title):
@@ -284,8 +286,8 @@ def main(argv=None):
         bits_wave.append((time, values[:, column["v(bs)"]]))
         power_wave.append((time, -values[:, column["v(vsrc)"]] * values[:, column["i(vsup)"]]))
         if index == 0:
-            charge_time = values[:, 0]
-            cref1 = -window_average(charge_time, values[:, column["i(vcr)"]], 20e-9, 90e-9) / 1e7
+            current = window_average(values[:, 0], values[:, column["i(vcr)"]], 20e-9, 90e-9)
+            cref1 = -current / CREF_RAMP
         state = final_state(names, values, driven)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
