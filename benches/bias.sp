@@ -24,6 +24,22 @@ csw   sw    vcm   0.3p
 .tran 1n 2u
 .save v(vdd) v(vcm) v(sw) i(vdd) i(vib1) i(vib2)
 
+* ----------------------------------------------------------------------------
+* Mirror and cascode operating points
+* ----------------------------------------------------------------------------
+* Names follow the schematic netlist. A drawn bias block renumbers its
+* devices, so this bench then needs --schematic or the extracted names.
+.save @n.xdut.xmmr.nsg13_hv_nmos[vds] @n.xdut.xmmr.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmm1.nsg13_hv_nmos[vds] @n.xdut.xmm1.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmm2.nsg13_hv_nmos[vds] @n.xdut.xmm2.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmm3.nsg13_hv_nmos[vds] @n.xdut.xmm3.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmns.nsg13_hv_nmos[vds] @n.xdut.xmns.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmcr.nsg13_hv_nmos[vds] @n.xdut.xmcr.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmc1.nsg13_hv_nmos[vds] @n.xdut.xmc1.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmc2.nsg13_hv_nmos[vds] @n.xdut.xmc2.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmc3.nsg13_hv_nmos[vds] @n.xdut.xmc3.nsg13_hv_nmos[vdss]
+.save @n.xdut.xmcs.nsg13_hv_nmos[vds] @n.xdut.xmcs.nsg13_hv_nmos[vdss]
+
 .control
 run
 
@@ -56,5 +72,40 @@ let vcm_step_mv = (vpk - vcm_v)*1e3
 let vcm_err20_mv = (v20 - vcm_v)*1e3
 let vcm_err50_mv = (v50 - vcm_v)*1e3
 print vcm_step_mv vcm_err20_mv vcm_err50_mv
+
+* Vds - Vdsat, with Vdsat taken as the PSP vdss of each device
+let hmr = @n.xdut.xmmr.nsg13_hv_nmos[vds] - @n.xdut.xmmr.nsg13_hv_nmos[vdss]
+let hm1 = @n.xdut.xmm1.nsg13_hv_nmos[vds] - @n.xdut.xmm1.nsg13_hv_nmos[vdss]
+let hm2 = @n.xdut.xmm2.nsg13_hv_nmos[vds] - @n.xdut.xmm2.nsg13_hv_nmos[vdss]
+let hm3 = @n.xdut.xmm3.nsg13_hv_nmos[vds] - @n.xdut.xmm3.nsg13_hv_nmos[vdss]
+let hns = @n.xdut.xmns.nsg13_hv_nmos[vds] - @n.xdut.xmns.nsg13_hv_nmos[vdss]
+let hcr = @n.xdut.xmcr.nsg13_hv_nmos[vds] - @n.xdut.xmcr.nsg13_hv_nmos[vdss]
+let hc1 = @n.xdut.xmc1.nsg13_hv_nmos[vds] - @n.xdut.xmc1.nsg13_hv_nmos[vdss]
+let hc2 = @n.xdut.xmc2.nsg13_hv_nmos[vds] - @n.xdut.xmc2.nsg13_hv_nmos[vdss]
+let hc3 = @n.xdut.xmc3.nsg13_hv_nmos[vds] - @n.xdut.xmc3.nsg13_hv_nmos[vdss]
+let hcs = @n.xdut.xmcs.nsg13_hv_nmos[vds] - @n.xdut.xmcs.nsg13_hv_nmos[vdss]
+
+* smallest of each group at every time point, min(a, b) = (a + b - |a - b|)/2
+let mirror = (hmr + hm1 - abs(hmr - hm1))/2
+let mirror = (mirror + hm2 - abs(mirror - hm2))/2
+let mirror = (mirror + hm3 - abs(mirror - hm3))/2
+let mirror = (mirror + hns - abs(mirror - hns))/2
+let cascode = (hcr + hc1 - abs(hcr - hc1))/2
+let cascode = (cascode + hc2 - abs(cascode - hc2))/2
+let cascode = (cascode + hc3 - abs(cascode - hc3))/2
+let cascode = (cascode + hcs - abs(cascode - hcs))/2
+
+* settled windows at each pin voltage, 50 ns or more after any vcm dump
+meas tran hmir_mid min mirror from=450n to=550n
+meas tran hmir_lo min mirror from=1.45u to=1.5u
+meas tran hmir_hi min mirror from=1.95u to=2u
+meas tran hcas_mid min cascode from=450n to=550n
+meas tran hcas_lo min cascode from=1.45u to=1.5u
+meas tran hcas_hi min cascode from=1.95u to=2u
+let hmir = (hmir_mid + hmir_lo - abs(hmir_mid - hmir_lo))/2
+let headroom_v = (hmir + hmir_hi - abs(hmir - hmir_hi))/2
+let hcas = (hcas_mid + hcas_lo - abs(hcas_mid - hcas_lo))/2
+let cascode_headroom_v = (hcas + hcas_hi - abs(hcas - hcas_hi))/2
+print headroom_v cascode_headroom_v
 .endc
 .end

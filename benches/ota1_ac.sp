@@ -148,6 +148,13 @@ foreach phase 2 1 0
     end
     let pm_loop = 180 + ph_d - 360*ceil(ph_d/360)
     let pm = pm_loop lt pm ? pm_loop : pm
+    let fc = f_d/1e6
+    if $phase eq 2
+      set fc_p2 = $&fc
+    end
+    if $phase eq 1
+      set fc_p1 = $&fc
+    end
   else
     if $phase ne 0
       set found = 0
@@ -203,6 +210,8 @@ if $found
   echo gain_db = $gain
   echo ugf_mhz = $ugf
   echo pm_deg = $pm
+  echo fc_p2_mhz = $fc_p2
+  echo fc_p1_mhz = $fc_p1
 end
 if $found_cm
   echo cm_pm_deg = $cm_pm

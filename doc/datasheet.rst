@@ -12,12 +12,14 @@ bridge open loop at 2.5 MHz (OSR 250, 5 kHz band) and gives a 1-bit stream
 whose density is D = 0.5 + dC / (4 Cref1), ratiometric to the supply.
 
 The first integrator is a correlated-double-sampling C/V stage around a
-recycling folded-cascode OTA with no-capacitor feed-forward (ota_rfc). Its
+recycling folded-cascode OTA with a feed-forward input pair (ota_rfc), drawn
+and extracted. Its
 integrating capacitor (1.5 pF) is switched on both plates, the input side
 opening first on p2e. The second integrator is a bottom-plate integrator
 around a plain folded cascode (ota_fc). A StrongARM comparator with an SR
 latch decides at the end of p1, a bit register gives the previous bit to the
-first DAC, and rail-to-rail drivers switch the excitation and both DACs.
+first DAC, rail-to-rail drivers switch the excitation and the first DAC with
+matched 3 ns edges, and a plate multiplexer drives the second DAC.
 
 2 Blocks
 ========
@@ -27,7 +29,7 @@ The table below lists the blocks, one hand-written SPICE subcircuit each.
 ===========  ========================================================  ============
 Cell         Function                                                  Transistors
 ===========  ========================================================  ============
-ota_rfc      recycling folded cascode, NMOS quadruplet, K = 3, NCFF    26
+ota_rfc      recycling folded cascode, NMOS quadruplet, K = 3, FF pair  32
 cmfb_sc      switched-capacitor CMFB with a reset state                 22
 integ1       CDS integrator, Cint1 1.5 pF, Cref1 39.06 fF, 2 pF loads   76
 ota_fc       folded cascode, 120 uA                                     18
@@ -35,7 +37,8 @@ integ2       bottom-plate integrator, Cs2 200 fF, Ci2 400 fF            52
 comparator   StrongARM latch and NAND SR latch                          27
 bitreg       rising-edge register, cleared by RST_N                     15
 clockgen     non-overlapping phases, early phases, lat, reset buffers   66
-drivers      q = d XOR ph between the rails, three copies                20
+drivers      q = d XOR ph between the rails, excitation and DAC1        20
+platemux     q = ph ? a : b between the rails, DAC2                     28
 bias         IREF mirrors (20 and 10 uA), VCM divider with decoupling   16
 tgate        sg13_hv transmission gate                                  2
 ===========  ========================================================  ============

@@ -34,6 +34,23 @@ little at this bandwidth.
 Cause: a PMOS cascode gate at 1.94 V left the K-mirror outputs with 0.37 V.
 Fix: that bias moved to VDD - 1.55 V, about 0.5 V across the mirrors.
 
+Cause: the feed-forward pair sat in parallel with the NMOS cascodes, its
+sources on the sink nodes. The sinks fix the branch current, so below the
+sink-node pole they took the pair's signal back, and Gm was 567.00 uS with
+the pair and 566.88 uS without it at typ.
+Fix: the pair (12u/0.5u, the quadruplet's size) has its own 20 uA tail and
+feeds the folding nodes beside XM3 and XM6, so its signal reaches the
+outputs through the PMOS cascodes without passing the K mirrors, and the
+sinks are out of its path. A diode beside the sink replica moves it to 1/4,
+because the output branches now carry 40 uA. The supply current is
+unchanged. The pair carries 12.1 % of the UGF at typ and 12.7 % at slow, and
+the slow noise estimate falls from 6.95 to 6.63 aF. It buys bandwidth and
+noise, not margin: the lowest margin is 1.7 deg lower at typ and 2.1 deg
+lower at slow (70.28 and 64.75 deg). Drains on the outputs, tried first, cost
+11 dB of gain through the pair's output resistance. Figures from
+``signoff sim signoff/enacel.toml ota1_ac --corner typ,slow`` and the noise
+bench at slow, which ``ota1_ac`` now runs with and without the pair.
+
 1.2 First integrator noise
 --------------------------
 
@@ -71,6 +88,18 @@ diode's body effect and the uncascoded sink.
 Fix: PMOS wells tied to their sources and a cascode on the sink, vcm within
 4 mV of VDD/2 at every corner.
 
+Cause: the bias mirrors took their Vds from the drop across an rhigh
+cascode resistor. With its -2300 ppm/K and wide corner spread the drop was
+shortest at slow, where the mirrors sat 24 to 40 mV inside triode, and
+longest at slow_cold, where the VCM follower's sink cascode kept only 98 mV.
+Fix: an rppd resistor of 185 um, about 48 kOhm, whose drop follows the
+cascode Vgs over the corners, and a PMOS level shift and follower three
+times wider, whose lower Vsg lifts the follower's sink at slow_cold. Every
+mirror now sits 0.116 V or more above its Vdsat and every cascode 0.127 V or
+more (PSP vdss, ``signoff sim signoff/enacel.toml bias --corner
+typ,slow,fast,slow_cold``), and the sink current moves by 78 nA instead of
+207 nA over the pin range at typ.
+
 Cause: the comparator clock lat came out inverted, high during p1, because
 three inverters followed its NOR.
 Fix: two inverters.
@@ -89,6 +118,28 @@ Cause: the bit register failed to capture a 0 at slow_cold, its master node
 stuck at 1.54 V below the NAND threshold.
 Fix: a stronger PMOS pass and a NAND with a 3u PMOS, which pass at all four
 corners.
+
+Cause: the DAC1 drivers reused the excitation's output stage, sized for
+2.34 pF, on about 60 fF of Cref1 and wiring, so the DAC1 plates switched in
+0.2 ns against about 3 ns for EXP and EXN.
+Fix: size parameters on the driver's output stage, whose defaults keep the
+excitation as it was, and narrow long devices on the DAC1 instance
+(0.3u/1.3u and 0.9u/1.2u, one finger). The DAC1 crossings now lie within
+0.36 ns of the excitation's and the 10 to 90 % edges within 0.81 ns at every
+corner (``signoff sim signoff/enacel.toml drivers --corner
+typ,slow,fast,slow_cold``).
+
+Cause: the comparator output v changes in the p1-to-p2 gap, 2.3 to 3.6 ns
+before p2 rises, and the DAC2 plates were driven as v XOR p2. A changed bit
+moved a plate to the new level in the gap and back again when p2 rose.
+Fix: a plate multiplexer (``platemux``) takes the p2 level from v, as
+before, and the level outside p2 from the registered bit BS, which equals v
+during p1 and holds through the gap. A plate now moves once or not at all,
+at the phase edge, and its levels at the end of p2 and in p1 are those of
+the old drive. The ``dac2_timing`` bench runs the clock generator,
+comparator and bit register on a pattern with changes and repeats, and
+counts at most one change around each gap at every corner, against two for
+a copy of the old drive in the same bench.
 
 2 Simulation
 ============
@@ -228,8 +279,11 @@ PSP internal nodes, branch currents and the nodes that bench sources drive
 do not. A segment that stops, or leaves a NaN, is run again alone from the
 same checkpoint with the next rung of a fixed ladder of largest steps (2, 1,
 0.5, 0.25 and 0.125 ns, gear throughout), and a segment that exhausts the ladder
-fails the run. Bits and supply power are joined over the segments, with the
-repeated point at each join dropped.
+fails the run. The rerun goes only as far as the first checkpoint after the
+stop (the first segment, which holds reset and the supply ramp, is always
+rerun whole), and the chain goes on from there on the first rung. Bits and
+supply power are joined over the segments, with the repeated point at each
+join dropped.
 
 A segmented run matches an unsegmented one. At typ and dcfs = 0 the
 unsegmented deck above completed 223 clocks, and its 200 counted bits are
@@ -273,7 +327,40 @@ The fast corner needs the smallest steps, and three of its runs reached
 after those runs, so that a segment has one more chance before the run
 fails. It has not been needed yet.
 
-2.7 Continuous integration time
+2.7 Short benches in segments
+-----------------------------
+
+The ``offset`` and ``integ1`` benches run through the same
+``enacel.checkpoint`` code, each with a fixture of its own
+(``benches/frontend.sp`` and ``benches/integ1.sp``), so that neither is cut
+short to dodge a stop. The offset run holds 34 clocks in segments ending at
+clocks 4, 14, 24 and 34. Every segment starts on an even clock, so the
+alternating DAC1 bit, a pulse source of two clock periods, stays in step
+across the joins. The integ1 run holds 24 clocks (segments ending at 4, 14
+and 24), and its charge-step source takes its settled level as a parameter
+in the later segments.
+
+On the circuit of the previous section, the segmented ``integ1`` bench
+gives the same retention at typ as the single deck (0.99947). Its p1
+overshoot reads 0.37 % against 0.16 %, and its p2 overshoot 0 against
+0.06 %, because the 2 ns largest step resolves the step response that the
+20 ns step of the deck sampled coarsely (``signoff sim signoff/enacel.toml
+integ1 --corner typ``, before and after).
+
+A mismatch sample draws the same devices in every segment, because each
+segment includes the kit header with its seed, the cell netlist and the
+fixture in the same order. This was checked on sample 3 of the offset
+bench at typ: the same deck run unsegmented with a 2 ns largest step stopped
+at 8.40 us (clock 21), as section 2.4 leads one to expect, and up to that
+point its differential x1 at the end of every p2 is within 1.4 uV of the
+segmented run. Unsegmented with a 1 ns and a 0.5 ns largest step it
+completed all 34 clocks, and x1 at the end of every counted p2 is within
+2.0 uV of the segmented run. The ramp of x1 is 34.45 and 34.40 uV a cycle
+against 34.32 uV segmented, so the offset read from it agrees to 0.4 %.
+The comparison is a direct ngspice run of the segment decks of that sample,
+outside the project.
+
+2.8 Continuous integration time
 -------------------------------
 
 CI makes 16 whole-circuit runs (three inputs and start-up at four corners)
@@ -285,3 +372,70 @@ little margin, and a machine with fewer cores would not finish in time. The
 runs cannot be shortened without dropping clocks or corners that the
 density and start-up rows need, so the fix has to come from a faster
 circuit (section 2.5).
+
+2.9 Crossed corners
+-------------------
+
+The locked corners move process, supply and temperature together.
+``make crossed`` runs every block's short bench once, outside CI, at six
+corners that cross them within the specification's ranges
+(benches/crossed.toml): ss at 3.6 V and -40 C with wcs passives, ff at
+3.0 V and 105 C with bcs passives, ss at 3.0 V and 105 C with bcs passives,
+ff at 3.6 V and -40 C with wcs passives, and sf and fs at 3.3 V and 27 C.
+The benches were ota1_ac, ota2_ac, clockgen, comparator, drivers,
+dac2_timing, bias, integ2_step, integ1 and noise, with the drawn OTA1, and
+the offset bench at dC = 0 without mismatch.
+
+Every block works at every crossed corner, and every row but one is met.
+The bias mirrors keep only 0.042 V of Vds - Vdsat at ss, 3.0 V and 105 C
+with bcs passives, and 0.052 V at ff, 3.0 V and 105 C with bcs passives,
+against the project's own 0.1 V. The hot corner raises Vdsat while the bcs
+rppd shortens the cascode resistor's drop. The mirrors stay in saturation
+and the sink currents within 0.3 % of 20 and 10 uA there, and a longer
+resistor would take the room of the VCM follower's sink cascode at
+slow_cold, so this case is listed in signoff/pending rather than mended.
+The closest of the other figures are the integ1 p1 overshoot (8.4 % at ss,
+3.0 V, 105 C, bcs, against 10 %), the OTA1 margin (63.0 deg there, against
+60) and the EXP/EXN skew (0.24 ns at sf, against 0.5).
+
+3 Layout
+========
+
+3.1 ota_rfc
+-----------
+
+``layout/ota_rfc.py`` draws the OTA1 core from the kit's nmosHV and pmosHV
+PCells, made one after another in a single KLayout process, and places and
+wires them with gdstk. Each of the six input devices (the quadruplet and the
+feed-forward pair) is split into two 6u/0.5u halves placed mirror-wise about
+the centre line, so every centroid lies on that line, with a dummy at each
+end of the row. The K = 3 mirrors follow the same scheme with 5u/0.5u halves.
+The sinks, NMOS cascodes and tail share one row, and the PMOS cascodes
+another, both mirrored about the centre line. Metal2 runs along the rows and
+Metal3 in the side channels, with the p-side nets on the left and the
+n-side nets on the right. The cell is 3506 um2, and ``signoff run
+signoff/ota_rfc.toml`` passes DRC, LVS (36 devices, 20 nets) and the
+extracted gain row.
+
+Cause: Magic read the PCells' layer 40/0 as a substrate cut, and the PCells
+left pSD gaps narrower than pSD.b between PMOS devices.
+Fix: the script drops layer 40/0 and draws one pSD box over each PMOS row.
+
+Cause: the open-loop gain bench had no operating point on the extracted
+netlist at slow_cold.
+Fix: ``.option rshunt=1e12``, as in ``ota1_ac``.
+
+Extraction moves the OTA figures little. The UGF rises by 1 to 6 %, because
+the drawn four-finger devices share their drains and carry less junction
+capacitance than the single-finger defaults of the schematic, more than the
+wiring adds. The lowest phase margin falls by 1.2 to 2.1 deg, from the
+wiring on the folding and mirror nodes, whose tracks span three rows. The
+figures of the OTA without its feed-forward pair come from the schematic
+core in both cases, so the pair's share read on the drawn OTA (14 to 18 %)
+compares the extracted cell with the schematic core.
+
+The extracted OTA makes the whole-circuit runs slower. One 10-clock segment
+at typ (segment 5 of the dcfs = 0 run, run again alone with ``ngspice -b``,
+one thread, two runs side by side) took 99.4 s of CPU with the extracted OTA
+and 86.6 s with the schematic OTA in its place, with 4264 and 4274 accepted
+points.

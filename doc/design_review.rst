@@ -10,8 +10,8 @@ the plan only. Each fault below was found by working a concrete case through
 the plan, and the plan was changed to remove it. No limit was eased. The
 second group (S) was found by a later reading of the plan and was checked
 against the first-cut transistors. The third group (L) came from a reading of
-the first transistor circuit, with short simulations of the loop and the OTA,
-and three of its five faults are still open.
+the first transistor circuit, with short simulations of the loop and the OTA.
+The last group (D) was found by the design team in its own circuit.
 
 The table gives each failing case, its severity, the fix, and the test or run
 that covers it.
@@ -95,9 +95,12 @@ that covers it.
      - The extracted OTA1 need not be judged for UGF and phase margin by any
        row once it is drawn.
      - serious
-     - ``ota1_ac`` is to run the extracted netlist for every figure at every
-       corner once OTA1 is drawn, and fail without it.
-     - not built yet (OTA1 layout), listed in signoff/pending
+     - ``ota1_ac`` runs the extracted netlist for every figure at every
+       corner, because signoff/enacel.toml carries the drawn ota_rfc, and a
+       missing layout fails it.
+     - ``ota1_ac`` rows at every corner; ``signoff run
+       signoff/ota_rfc.toml`` (DRC, LVS, extracted gain, planted layout
+       fault)
    * - S3
      - The triangular weighting hides a modulator that settles late. Twenty
        stuck ones after reset give 0.05 of plain error and 0.01 weighted.
@@ -111,24 +114,31 @@ that covers it.
        cascodes, so the sinks below take its current back. Gm is 567.00 uS
        with it and 566.88 uS without, and the margin moves by 0.07 deg.
      - serious
-     - open: the feed-forward path is to act at the loop crossover, and
-       ``ota1_ac`` is to print the margin with and without the pair.
-     - not built yet, listed in signoff/pending (``l1_feedforward``)
+     - The pair has its own 20 uA tail and feeds the folding nodes, so its
+       signal reaches the outputs without passing the K mirrors and the
+       sinks take none of it back. It carries 12 to 13 % of the UGF and
+       lowers the noise, at the same supply current, for 2 deg of margin
+       (design notes, section 1.1).
+     - ``ota1_ac`` prints the figures of the OTA with and without the pair
+       at every corner, and the row ``ota_ff_share`` (8 % or more)
    * - L2
      - The bias mirrors sit at the edge of triode at slow (Vds - Vdsat of
        -0.024 to -0.040 V).
      - minor
-     - open: more drop across the cascode resistor or a lower current
-       density, with a bias bench row of 0.1 V or more.
-     - not built yet, listed in signoff/pending (``l2_bias_headroom``)
+     - The cascode resistor is an rppd of 185 um, whose drop follows the
+       cascode Vgs over the corners, and the PMOS level shift of the VCM
+       follower is three times wider (design notes, section 1.4).
+     - ``bias`` bench rows ``bias_headroom`` and ``bias_cascode_headroom``
+       (0.1 V or more) at every corner
    * - L3
      - The whole-circuit transient stops on a NaN from the kit's PSP devices
        at a switching event, on a different clock from run to run.
      - serious
-     - The modulator and startup benches run as checkpointed segments with a
-       fixed ladder of largest steps (design notes, section 2.6).
-     - ``modulator`` and ``startup`` benches at every corner, each run
-       printing its segments and the highest rung used
+     - The modulator, startup, offset and integ1 benches run as checkpointed
+       segments with a fixed ladder of largest steps (design notes, section
+       2.6).
+     - ``modulator``, ``startup``, ``offset`` and ``integ1`` benches at every
+       corner, each run printing its segments and the highest rung used
    * - L4
      - A 222-clock run costs far more than the plan's 3 CPU minutes, and the
        first bench structure needed 48 such runs in CI.
@@ -136,10 +146,24 @@ that covers it.
      - Offset moves to a short front-end bench and the model's agreement to
        the modulator bench, so CI makes 16 whole-circuit runs. Their CPU
        time and the CI time are recorded in the design notes, section 2.5.
-     - CI; the offset bench is not built yet (signoff/pending)
+     - CI, and the ``offset`` bench (34 clocks of the front end, about 3 CPU
+       minutes a sample)
    * - L5
      - The DAC1 plates switch in 0.2 ns while EXP and EXN take 3 to 5 ns.
      - minor
-     - open: match the DAC1 edges or show with the offset bench that the
-       skew costs nothing.
-     - not built yet, listed in signoff/pending (``l5_dac1_edges``)
+     - The DAC1 instance of the driver has narrow long output devices, so
+       its plates switch with the excitation's 3 ns edge (design notes,
+       section 1.4). The offset bench ran with both edges over 20 samples.
+     - ``drivers`` bench rows ``dac1_edge_match`` (crossings within 0.5 ns)
+       and ``dac1_edge_time`` (edges within 1 ns), and the ``offset`` bench
+       rows
+   * - D1
+     - The comparator output changes in the p1-to-p2 gap and the DAC2 plates
+       were driven as v XOR p2, so a changed bit toggled them twice in that
+       gap.
+     - minor
+     - A plate multiplexer takes the p2 level from v and the other level
+       from the registered bit, so a plate moves once at most, at the phase
+       edge (design notes, section 1.4).
+     - ``dac2_timing`` bench rows ``dac2_toggles`` and ``dac2_levels`` at
+       every corner

@@ -1,8 +1,8 @@
 # ============================================================================
 # checkpoint.py: whole-circuit transient in checkpointed segments
 # ============================================================================
-"""Runs the whole modulator as a chain of ngspice segments and prints its
-density and power figures as `name = value` lines.
+"""Runs the whole modulator, or its open-loop front end, as a chain of
+ngspice segments and prints its figures as `name = value` lines.
 
 Each segment ends 10 ns before a rising CLK edge, late in p2 when every
 switch has settled, and the next one starts from the circuit's node voltages
@@ -10,11 +10,12 @@ at that instant (.ic, solved by an operating point). A segment that stops is
 run again from the same checkpoint with the next rung of a fixed ladder of
 largest steps; a segment that exhausts the ladder fails the run."""
 import argparse
+import math
 import os
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -22,14 +23,13 @@ import numpy as np
 from enacel import kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "benches" / "modulator.sp"
 TCLK = 1 / kit.F_CLK
 LEAD = 10e-9
 LADDER = ("2n", "1n", "0.5n", "0.25n", "0.125n")
 METHOD = "gear"
 
-# slope of the Vcr ramp across XCr in the fixture (1 V in 100 ns)
-CREF_RAMP = 1 / 100e-9
+# slope of the capacitor-reading ramps in the fixtures (1 V in 100 ns)
+CAP_RAMP = 1 / 100e-9
 
 
 # ----------------------------------------------------------------------------
@@ -37,9 +37,10 @@ CREF_RAMP = 1 / 100e-9
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Plan:
-    """Segment ends in clocks, the counted window, and the stimulus of the
-    first segment and of every later one (parameters of the fixture)."""
+    """Fixture, segment ends in clocks, the counted window, and the stimulus
+    of the first segment and of every later one (parameters of the fixture)."""
 
+    fixture: str
     ends: tuple
     first_counted: int
     first: dict
@@ -47,7 +48,11 @@ class Plan:
     cycles: int = 200
     power: bool = True
     dcfs: float = None
+    granule: int = 1
 
+
+FROM_RESET = {"clk_delay": "0", "vdd_start": "{vdd}", "iref_start": "10u",
+              "tramp": "1n", "rst_start": "0", "trel": "{1.75*tclk}"}
 
 LATER = {"clk_delay": f"{LEAD:g}", "vdd_start": "{vdd}", "iref_start": "10u",
          "tramp": "1n", "rst_start": "{vdd}", "trel": "1n"}
@@ -55,14 +60,15 @@ LATER = {"clk_delay": f"{LEAD:g}", "vdd_start": "{vdd}", "iref_start": "10u",
 PLANS = {
     # reset released at 1.75 clocks, 20 settling clocks, then 200 counted
     "modulator": Plan(
+        fixture="benches/modulator.sp",
         ends=(3, *range(13, 224, 10)),
         first_counted=22,
-        first={"clk_delay": "0", "vdd_start": "{vdd}", "iref_start": "10u",
-               "tramp": "1n", "rst_start": "0", "trel": "{1.75*tclk}"},
+        first=FROM_RESET,
         later=LATER),
     # supply and IREF ramp over 10 clocks, clock starts with the full supply,
     # reset released at 11.75 clocks
     "startup": Plan(
+        fixture="benches/modulator.sp",
         ends=tuple(range(13, 234, 10)),
         first_counted=32,
         first={"clk_delay": "{10*tclk}", "vdd_start": "0", "iref_start": "0",
@@ -70,6 +76,27 @@ PLANS = {
         later=LATER,
         power=False,
         dcfs=0.5),
+    # open-loop front end, x1 read at the end of p2 of clocks 8 to 32; every
+    # segment starts on an even clock to keep the alternating bit in step
+    "offset": Plan(
+        fixture="benches/frontend.sp",
+        ends=(4, 14, 24, 34),
+        first_counted=8,
+        first=FROM_RESET,
+        later=LATER,
+        cycles=24,
+        power=False,
+        granule=2),
+    # two integ1 copies, charge step in the p2 of clock 2, x1 held for 20
+    "integ1": Plan(
+        fixture="benches/integ1.sp",
+        ends=(4, 14, 24),
+        first_counted=3,
+        first={**FROM_RESET, "inj_start": "0", "tinj": "{2.5*tclk + 15n}"},
+        later={**LATER, "inj_start": "1", "tinj": "1n"},
+        cycles=20,
+        power=False,
+        dcfs=0.0),
 }
 
 
@@ -169,7 +196,22 @@ class Segment:
 
     @property
     def duration(self):
-        return (self.end - self.start) * TCLK if self.index else self.end * TCLK - LEAD
+        return (self.end - self.start) * TCLK if self.start else self.end * TCLK - LEAD
+
+
+def retry_end(segment, values, granule=1):
+    """End of the rerun of a segment that stopped: the first checkpoint after
+    the last finite point, on a multiple of granule clocks. The first
+    segment, which holds the reset and ramps, is always rerun whole."""
+    if segment.start == 0 or values is None:
+        return segment.end
+    finite = values[np.all(np.isfinite(values), axis=1)]
+    if finite.shape[0] < 1:
+        return segment.end
+    stopped = segment.start * TCLK - LEAD + finite[-1, 0]
+    clock = math.floor((stopped + LEAD) / TCLK) + 1
+    clock = granule * math.ceil(clock / granule)
+    return min(segment.end, max(clock, segment.start + granule))
 
 
 def driven_nodes(text):
@@ -182,11 +224,11 @@ def driven_nodes(text):
     return nodes
 
 
-def deck(segment, header, netlist, saved, analysis, dcfs, title):
+def deck(segment, header, netlist, fixture, saved, analysis, dcfs, title):
     lines = [f"{title}, segment {segment.index + 1}, clocks {segment.start} to {segment.end}",
              f'.include "{header}"',
              f'.include "{netlist}"',
-             f'.include "{FIXTURE}"',
+             f'.include "{ROOT / fixture}"',
              f".param dcfs = {dcfs}"]
     lines += [f".param {name} = {value}" for name, value in segment.params.items()]
     lines += [f".ic v({node}) = {volts:.17g}" for node, volts in segment.state.items()]
@@ -212,33 +254,171 @@ def node_names(folder, header, netlist, dcfs, plan, title):
     """Every circuit node of the fixture, from one operating point."""
     probe = Segment(0, 0, plan.ends[0], plan.first)
     analysis = [".control", "op", "write segment.raw", ".endc"]
-    ngspice(folder, "nodes", deck(probe, header, netlist, ["all"], analysis, dcfs, title))
+    ngspice(folder, "nodes", deck(probe, header, netlist, plan.fixture, ["all"], analysis, dcfs, title))
     names, _ = read_raw(folder / "segment.raw", transient=False)
     (folder / "segment.raw").unlink()
     return [name for name in names if name.startswith("v(") and "#" not in name]
 
 
-def run_segment(folder, segment, header, netlist, saved, dcfs, title):
-    """Run a segment up its ladder; return the rung used and its waveforms."""
+def run_segment(folder, segment, header, netlist, fixture, saved, dcfs, title, granule=1):
+    """Run a segment up its ladder. A rerun goes only as far as the first
+    checkpoint after the stop, and the chain goes on from there on the first
+    rung. Returns the rung used, the segment as run and its waveforms."""
     for rung, step in enumerate(LADDER):
         name = f"segment{segment.index + 1:02d}_{rung}"
-        ngspice(folder, name, deck(segment, header, netlist, saved, transient(segment, step), dcfs, title))
+        text = deck(segment, header, netlist, fixture, saved, transient(segment, step), dcfs, title)
+        ngspice(folder, name, text)
         try:
             names, values = read_raw(folder / "segment.raw")
         except measure.MeasurementError:
             continue
-        if values.shape[0] < 2 or abs(values[-1, 0] - segment.duration) > 1e-15:
-            continue
-        if not np.all(np.isfinite(values)):
-            continue
-        (folder / "segment.raw").unlink()
-        return rung, names, values
+        done = values.shape[0] >= 2 and abs(values[-1, 0] - segment.duration) <= 1e-15
+        if done and np.all(np.isfinite(values)):
+            (folder / "segment.raw").unlink()
+            return rung, segment, names, values
+        segment = replace(segment, end=retry_end(segment, values, granule))
     return None
 
 
 # ----------------------------------------------------------------------------
 # whole run
 # ----------------------------------------------------------------------------
+@dataclass
+class Chain:
+    """Joined waveforms of the watched vectors, the first segment's own
+    waveforms, and the rung that each segment used."""
+
+    waves: dict
+    first: tuple
+    rungs: list
+
+
+def run_chain(folder, plan, header, netlist, dcfs, title, watched):
+    """Every segment of a plan in turn; None when one exhausts the ladder."""
+    driven = driven_nodes((ROOT / plan.fixture).read_text())
+    nodes = node_names(folder, header, netlist, dcfs, plan, title)
+    saved = [*nodes, *watched]
+
+    pieces = {name: [] for name in watched}
+    state, first, rungs = {}, None, []
+    start, index = 0, 0
+    while start < plan.ends[-1]:
+        end = min(end for end in plan.ends if end > start)
+        segment = Segment(index, start, end, plan.first if start == 0 else plan.later, state)
+        done = run_segment(folder, segment, header, netlist, plan.fixture, saved, dcfs, title,
+                           plan.granule)
+        if done is None:
+            print(f"checkpoint: segment {index + 1} (from clock {start}) stopped on every "
+                  f"rung of the ladder {' '.join(LADDER)}", file=sys.stderr)
+            return None
+        rung, segment, names, values = done
+        rungs.append(rung)
+        print(f"segment {index + 1:2d}: clocks {segment.start:3d} to {segment.end:3d}, "
+              f"largest step {LADDER[rung]}")
+
+        offset = 0.0 if start == 0 else start * TCLK - LEAD
+        column = {name: number for number, name in enumerate(names)}
+        for name in watched:
+            pieces[name].append((values[:, 0] + offset, values[:, column[name]]))
+        if start == 0:
+            first = (values[:, 0], column, values)
+        state = final_state(names, values, driven)
+        start, index = segment.end, index + 1
+
+    waves = {name: join(parts) for name, parts in pieces.items()}
+    return Chain(waves, first, rungs)
+
+
+def ramp_capacitance(first, current):
+    """A capacitor of the fixture read from its ramp current, in farads."""
+    time, column, values = first
+    return -window_average(time, values[:, column[current]], 20e-9, 90e-9) / CAP_RAMP
+
+
+def density_figures(plan, chain, dcfs, vdd, folder):
+    time, level = chain.waves["v(bs)"]
+    bits = measure.sample_bits(time, level, TCLK, plan.first_counted, plan.cycles, 0.75, vdd)
+    (folder / "bits.txt").write_text("".join(map(str, bits)) + "\n")
+    ideal = measure.ideal_density(dcfs)
+    figures = {"density": f"{measure.density_weighted(bits):.5f}",
+               "density_plain": f"{measure.density_plain(bits):.5f}",
+               "density_ideal": f"{ideal:.5f}",
+               "density_error": f"{measure.density_error(bits, ideal):.5f}"}
+    if plan.power:
+        window = (plan.first_counted * TCLK, (plan.first_counted + plan.cycles) * TCLK)
+        time, supply = chain.waves["v(vsrc)"]
+        _, current = chain.waves["i(vsup)"]
+        figures["power_mw"] = f"{window_average(time, -supply * current, *window) * 1e3:.4f}"
+    figures["cref1_ff"] = f"{ramp_capacitance(chain.first, 'i(vcr)') * 1e15:.3f}"
+    return figures
+
+
+def offset_figures(plan, chain):
+    """x1 at the end of each counted p2, its ramp a cycle, and that ramp
+    referred to the sensor through Cint1 and the excitation swing."""
+    cycles = np.arange(plan.first_counted, plan.first_counted + plan.cycles + 1)
+    late_p2 = cycles * TCLK - LEAD
+    late_p1 = late_p2 - TCLK / 2
+    time, x1p = chain.waves["v(x1p)"]
+    _, x1n = chain.waves["v(x1n)"]
+    if late_p1[0] < time[0] or late_p2[-1] > time[-1]:
+        raise measure.MeasurementError("the counted clocks lie outside the run")
+    x1 = np.interp(late_p2, time, x1p - x1n)
+    step, swing = measure.alternating_slope(cycles, x1)
+
+    time, exp = chain.waves["v(exp)"]
+    vexc = float(np.mean(np.interp(late_p2, time, exp) - np.interp(late_p1, time, exp)))
+    cint1 = ramp_capacitance(chain.first, "i(vci)")
+    return {"offset_pct_fs": f"{measure.offset_pct_fs(step, cint1, vexc):.4f}",
+            "x1_step_uv": f"{step * 1e6:.3f}",
+            "dac_swing_mv": f"{2 * swing * 1e3:.2f}",
+            "vexc_v": f"{vexc:.4f}",
+            "cint1_ff": f"{cint1 * 1e15:.2f}"}
+
+
+def integ1_figures(plan, chain):
+    """Retention a cycle of the held x1, and the overshoot of the output
+    step into p2 of clock 3 and back into p1 of clock 4."""
+    time, xap = chain.waves["v(xap)"]
+    xa = xap - chain.waves["v(xan)"][1]
+    xb = chain.waves["v(xbp)"][1] - chain.waves["v(xbn)"][1]
+
+    def at(wave, instant):
+        if not time[0] <= instant <= time[-1]:
+            raise measure.MeasurementError(f"{instant:.4g} s lies outside the run")
+        return float(np.interp(instant, time, wave))
+
+    def span(start, stop):
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise measure.MeasurementError(f"no point between {start:.4g} s and {stop:.4g} s")
+        return xa[inside]
+
+    first = plan.first_counted * TCLK - 3e-9
+    last = (plan.first_counted + plan.cycles) * TCLK - 3e-9
+    held = (xa - xb) / 2
+    x_start, x_end = at(held, first), at(held, last)
+    if x_start == 0 or x_end / x_start <= 0:
+        raise measure.MeasurementError("the held x1 changed sign or was never set")
+
+    p2_rise = 3.5 * TCLK
+    p2_from, p2_to = at(xa, p2_rise - 10e-9), at(xa, 4 * TCLK - 3e-9)
+    p2_peak = max(float(np.max(span(p2_rise, 4 * TCLK - 3e-9))), p2_to)
+    p1_from, p1_to = p2_to, at(xa, 4.475 * TCLK)
+    p1_low = min(float(np.min(span(4 * TCLK, 4.475 * TCLK))), p1_to)
+    return {"x_start": f"{x_start:.6g}",
+            "x_end": f"{x_end:.6g}",
+            "retention": f"{(x_end / x_start) ** (1 / plan.cycles):.6f}",
+            "overshoot_p1_pct": f"{100 * (p1_to - p1_low) / (p1_from - p1_to):.3f}",
+            "overshoot_p2_pct": f"{100 * (p2_peak - p2_to) / (p2_to - p2_from):.3f}"}
+
+
+WATCHED = {"modulator": ("v(bs)", "v(vsrc)", "i(vsup)", "i(vcr)"),
+           "startup": ("v(bs)", "i(vcr)"),
+           "offset": ("v(x1p)", "v(x1n)", "v(exp)", "i(vci)"),
+           "integ1": ("v(xap)", "v(xan)", "v(xbp)", "v(xbn)")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plan", choices=sorted(PLANS))
@@ -257,64 +437,28 @@ def main(argv=None):
     title = f"Enacel {args.plan} at dcfs {dcfs:g}"
     os.chdir(ROOT)
 
-    driven = driven_nodes(FIXTURE.read_text())
-    try:
-        nodes = node_names(folder, header, netlist, dcfs, plan, title)
-    except measure.MeasurementError as failure:
-        print(f"checkpoint: node listing failed, {failure}", file=sys.stderr)
-        return 1
-    saved = [*nodes, "i(vsup)", "i(vcr)"]
-
-    starts = (0, *plan.ends[:-1])
-    bits_wave, power_wave, rungs = [], [], []
-    state, cref1 = {}, None
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for index, (start, end) in enumerate(zip(starts, plan.ends)):
-        segment = Segment(index, start, end, plan.first if index == 0 else plan.later, state)
-        done = run_segment(folder, segment, header, netlist, saved, dcfs, title)
-        if done is None:
-            print(f"checkpoint: segment {index + 1} (clocks {start} to {end}) stopped on every "
-                  f"rung of the ladder {' '.join(LADDER)}", file=sys.stderr)
-            return 1
-        rung, names, values = done
-        rungs.append(rung)
-        print(f"segment {index + 1:2d}: clocks {start:3d} to {end:3d}, largest step {LADDER[rung]}")
-
-        offset = 0.0 if index == 0 else start * TCLK - LEAD
-        column = {name: number for number, name in enumerate(names)}
-        time = values[:, 0] + offset
-        bits_wave.append((time, values[:, column["v(bs)"]]))
-        power_wave.append((time, -values[:, column["v(vsrc)"]] * values[:, column["i(vsup)"]]))
-        if index == 0:
-            current = window_average(values[:, 0], values[:, column["i(vcr)"]], 20e-9, 90e-9)
-            cref1 = -current / CREF_RAMP
-        state = final_state(names, values, driven)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60
-
     try:
-        time, level = join(bits_wave)
-        bits = measure.sample_bits(time, level, TCLK, plan.first_counted, plan.cycles, 0.75, vdd)
-        window = (plan.first_counted * TCLK, (plan.first_counted + plan.cycles) * TCLK)
-        power = window_average(*join(power_wave), *window) if plan.power else None
+        chain = run_chain(folder, plan, header, netlist, dcfs, title, WATCHED[args.plan])
+        if chain is None:
+            return 1
+        if args.plan == "offset":
+            figures = offset_figures(plan, chain)
+        elif args.plan == "integ1":
+            figures = integ1_figures(plan, chain)
+        else:
+            figures = density_figures(plan, chain, dcfs, vdd, folder)
     except measure.MeasurementError as failure:
         print(f"checkpoint: {failure}", file=sys.stderr)
         return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    (folder / "bits.txt").write_text("".join(map(str, bits)) + "\n")
-    ideal = measure.ideal_density(dcfs)
-    print(f"density = {measure.density_weighted(bits):.5f}")
-    print(f"density_plain = {measure.density_plain(bits):.5f}")
-    print(f"density_ideal = {ideal:.5f}")
-    print(f"density_error = {measure.density_error(bits, ideal):.5f}")
-    if power is not None:
-        print(f"power_mw = {power * 1e3:.4f}")
-    print(f"cref1_ff = {cref1 * 1e15:.3f}")
-    print(f"segments = {len(rungs)}")
-    print(f"segments_rerun = {sum(rung > 0 for rung in rungs)}")
-    print(f"highest_rung = {max(rungs)}")
-    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    figures["segments"] = len(chain.rungs)
+    figures["segments_rerun"] = sum(rung > 0 for rung in chain.rungs)
+    figures["highest_rung"] = max(chain.rungs)
+    figures["cpu_minutes"] = f"{(used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60:.2f}"
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -101,9 +101,33 @@ def density_error(bits, ideal):
     return max(abs(density_plain(bits) - ideal), abs(density_weighted(bits) - ideal))
 
 
-def offset_pct_fs(density, ideal, cref1=kit.CREF1, full_scale=kit.FULL_SCALE):
-    """Density error referred to input capacitance, in % of full scale."""
-    return 100 * (density - ideal) * 4 * cref1 / full_scale
+def offset_pct_fs(step, cint1, vexc, full_scale=kit.FULL_SCALE):
+    """Residual x1 step a cycle referred to sensor dC, in % of full scale.
+
+    A dC moves the differential x1 by vexc dC / Cint1 each cycle, upward for
+    a positive dC, so a step s reads as s Cint1 / vexc.
+    """
+    if cint1 <= 0 or vexc <= 0:
+        raise MeasurementError("Cint1 and the excitation swing must be positive")
+    return 100 * step * cint1 / vexc / full_scale
+
+
+def alternating_slope(cycles, values):
+    """Slope of samples that ramp while alternating from cycle to cycle.
+
+    Fits a + b k + c (-1)^k by least squares and returns (b, c), so an
+    alternating DAC bit leaves the ramp b untouched.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if cycles.size < 4 or cycles.size != values.size:
+        raise MeasurementError("an alternating fit needs four or more samples")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("non-finite sample in the fit")
+    sign = np.where(np.round(cycles) % 2 == 0, 1.0, -1.0)
+    basis = np.column_stack((np.ones_like(cycles), cycles, sign))
+    (_, slope, swing), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(slope), float(swing)
 
 
 # ----------------------------------------------------------------------------

@@ -7,8 +7,11 @@
 * Reference branch
 * ----------------------------------------------------------------------------
 * iref returns through Rcas, which lifts the cascode gates (iref) about
-* 0.3 V above the mirror gates (gm), so every mirror keeps that much Vds.
-XRcas   iref  gm    vss   rhigh         w=1u   l=21u
+* 0.48 V above the mirror gates (gm), so every mirror sits 0.1 V or more
+* above its Vdsat. Rcas is rppd rather than rhigh to avoid the -2300 ppm/K
+* and 25 % corner spread of rhigh, which starved the mirrors at slow and
+* took the room of XMcs at slow_cold.
+XRcas   iref  gm    vss   rppd          w=1u   l=185u
 XMcr    gm    iref  xr    vss  sg13_hv_nmos  w=4u   l=1u
 XMmr    xr    gm    vss   vss  sg13_hv_nmos  w=16u  l=2u   ng=4
 
@@ -37,13 +40,14 @@ XMcs    gb    iref  xs    vss  sg13_hv_nmos  w=2u   l=1u
 
 * level shift, mid sits between the diodes
 * The PMOS devices sit in their own wells, tied to the source, because the
-* body effect at 1.65 V leaves the sink at gb without headroom.
+* body effect at 1.65 V leaves the sink at gb without headroom. XMpa is
+* wide for the same reason: a low Vsg keeps XMcs saturated at slow_cold.
 XMna    ga    ga    mid   vss  sg13_hv_nmos  w=4u   l=1u
-XMpa    gb    gb    mid   mid  sg13_hv_pmos  w=10u  l=1u   ng=2
+XMpa    gb    gb    mid   mid  sg13_hv_pmos  w=30u  l=1u   ng=6
 
 * followers, six times the diode current
 XMno    vdd   ga    vcm   vss  sg13_hv_nmos  w=24u  l=1u   ng=4
-XMpo    vss   gb    vcm   vcm  sg13_hv_pmos  w=60u  l=1u   ng=6
+XMpo    vss   gb    vcm   vcm  sg13_hv_pmos  w=180u l=1u   ng=18
 
 * decoupling, about 5 pF
 XCvcm   vcm   vss   cap_cmim            w=58u  l=58u

@@ -1,7 +1,7 @@
 * ============================================================================
 * drivers.sp: rail-to-rail XOR driver with matched complementary outputs
 * ============================================================================
-.subckt drivers d ph q qb vdd vss
+.subckt drivers d ph q qb vdd vss wn=5u wp=12.5u nlen=0.45u plen=0.4u fingers=2
 
 * ----------------------------------------------------------------------------
 * Data, both polarities
@@ -41,9 +41,10 @@ XMYbp      dt     pht    xn     vdd  sg13_hv_pmos  w=10u    l=0.4u
 * ----------------------------------------------------------------------------
 * Output stages
 * ----------------------------------------------------------------------------
-* sized for about 3 ns edges into 2.34 pF
-XMQn       q      x      vss    vss  sg13_hv_nmos  w=5u     l=0.45u ng=2
-XMQp       q      x      vdd    vdd  sg13_hv_pmos  w=12.5u  l=0.4u  ng=2
-XMBn       qb     xn     vss    vss  sg13_hv_nmos  w=5u     l=0.45u ng=2
-XMBp       qb     xn     vdd    vdd  sg13_hv_pmos  w=12.5u  l=0.4u  ng=2
+* The defaults give about 3 ns edges into 2.34 pF. Lighter loads pass
+* narrower, longer devices to keep the same edge.
+XMQn       q      x      vss    vss  sg13_hv_nmos  w={wn}   l={nlen} ng={fingers}
+XMQp       q      x      vdd    vdd  sg13_hv_pmos  w={wp}   l={plen} ng={fingers}
+XMBn       qb     xn     vss    vss  sg13_hv_nmos  w={wn}   l={nlen} ng={fingers}
+XMBp       qb     xn     vdd    vdd  sg13_hv_pmos  w={wp}   l={plen} ng={fingers}
 .ends drivers

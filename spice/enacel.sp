@@ -23,8 +23,15 @@ Xint2  x1p x1n x2p x2n dac2p dac2n vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 +      rst rstb VDD VSS integ2
 Xcmp   x2p x2n lat v vb VDD VSS comparator
 Xreg   v p1 RST_N BS bsb VDD VSS bitreg
-Xdac1  BS p2 dac1p dac1n VDD VSS drivers
-Xdac2  v  p2 dac2p dac2n VDD VSS drivers
+
+* Narrow long output devices give the DAC1 plates, about 60 fF with wiring,
+* the same 3 ns edge as the excitation, to avoid an edge skew offset.
+Xdac1  BS p2 dac1p dac1n VDD VSS drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u
++      fingers=1
+
+* The DAC2 plates hold the registered bit until p2 rises, because v already
+* changes in the gap before p2 and would toggle them twice.
+Xdac2  vb v BS bsb p2 dac2p dac2n VDD VSS platemux
 
 * ----------------------------------------------------------------------------
 * wire loads
@@ -42,4 +49,6 @@ XWx2p  x2p  VSS cparasitic c=20f
 XWx2n  x2n  VSS cparasitic c=20f
 XWd1p  dac1p VSS cparasitic c=20f
 XWd1n  dac1n VSS cparasitic c=20f
+XWd2p  dac2p VSS cparasitic c=20f
+XWd2n  dac2n VSS cparasitic c=20f
 .ends enacel

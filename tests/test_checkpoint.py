@@ -110,3 +110,65 @@ def test_window_outside_the_waveform_fails():
         checkpoint.window_average(time, value, 0.5, 1.5)
     with pytest.raises(measure.MeasurementError):
         checkpoint.window_average(time, value, 0.8, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# figures of the short benches
+# ----------------------------------------------------------------------------
+def fake_chain(waves, cap=None):
+    """A chain whose first segment carries a ramp current of cap farads."""
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full_like(time, -(cap or 1e-12) * checkpoint.CAP_RAMP)
+    first = (time, {"time": 0, "i(vci)": 1}, np.column_stack((time, current)))
+    return checkpoint.Chain(waves, first, [0])
+
+
+def test_offset_figures_refer_a_known_ramp():
+    plan = checkpoint.PLANS["offset"]
+    time = np.linspace(0, 34 * checkpoint.TCLK, 34 * 400 + 1)
+    cycle = time / checkpoint.TCLK
+    # 1 % of full scale a cycle, with a DAC swing alternating on top
+    step = 3.3 * 0.39e-15 / 1.5e-12
+    x1 = step * cycle + 0.08 * np.cos(np.pi * np.floor(cycle + 0.5))
+    exp = np.where(cycle % 1 >= 0.5, 3.3, 0.0)
+    waves = {"v(x1p)": (time, x1 / 2), "v(x1n)": (time, -x1 / 2), "v(exp)": (time, exp)}
+    figures = checkpoint.offset_figures(plan, fake_chain(waves, 1.5e-12))
+    assert float(figures["offset_pct_fs"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["vexc_v"]) == pytest.approx(3.3)
+    assert float(figures["cint1_ff"]) == pytest.approx(1500, rel=1e-3)
+
+
+def test_integ1_figures_give_the_retention_of_a_decay():
+    plan = checkpoint.PLANS["integ1"]
+    time = np.linspace(0, 24 * checkpoint.TCLK, 24 * 800 + 1)
+    cycle = time / checkpoint.TCLK
+    held = 0.25 * 0.999 ** np.clip(cycle - 3, 0, None)
+    waves = {"v(xap)": (time, held / 2), "v(xan)": (time, -held / 2),
+             "v(xbp)": (time, -held / 2), "v(xbn)": (time, held / 2)}
+    figures = checkpoint.integ1_figures(plan, fake_chain(waves))
+    assert float(figures["retention"]) == pytest.approx(0.999, abs=2e-6)
+
+
+# ----------------------------------------------------------------------------
+# reruns
+# ----------------------------------------------------------------------------
+def test_rerun_ends_at_the_first_checkpoint_after_the_stop():
+    segment = checkpoint.Segment(4, 43, 53, {})
+    # stopped 5 ns after the edge of clock 47, counted from the segment start
+    stopped = (47 - 43) * checkpoint.TCLK + 10e-9 + 5e-9
+    values = np.array([[0.0, 1.0], [stopped, 1.0], [stopped + 1e-12, np.nan]])
+    assert checkpoint.retry_end(segment, values) == 48
+    assert checkpoint.retry_end(segment, values, granule=2) == 48
+    assert checkpoint.retry_end(checkpoint.Segment(4, 44, 54, {}), values, granule=2) == 50
+
+
+def test_rerun_of_the_first_segment_or_an_unread_stop_is_whole():
+    values = np.array([[0.0, 1.0], [50e-9, 1.0]])
+    assert checkpoint.retry_end(checkpoint.Segment(0, 0, 3, {}), values) == 3
+    assert checkpoint.retry_end(checkpoint.Segment(2, 13, 23, {}), None) == 23
+
+
+def test_rerun_never_runs_past_the_segment_end():
+    segment = checkpoint.Segment(2, 13, 23, {})
+    values = np.array([[0.0, 1.0], [9.9 * checkpoint.TCLK, 1.0]])
+    assert checkpoint.retry_end(segment, values) == 23

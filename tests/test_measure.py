@@ -127,10 +127,37 @@ def test_density_error_is_a_magnitude():
     assert measure.density_error(low, 0.5) == pytest.approx(0.05)
 
 
-def test_offset_sign_and_scale():
-    # one count in 200 is 2 % of full scale with Cref1 = 39 fF
-    assert measure.offset_pct_fs(0.505, 0.5, cref1=39e-15) == pytest.approx(2.0)
-    assert measure.offset_pct_fs(0.495, 0.5, cref1=39e-15) == pytest.approx(-2.0)
+def test_offset_referral_known_answer():
+    # 1 % of full scale is 0.39 fF, which moves x1 by 3.3 V x 0.39 fF / 1.5 pF
+    step = 3.3 * 0.39e-15 / 1.5e-12
+    assert measure.offset_pct_fs(step, 1.5e-12, 3.3) == pytest.approx(1.0)
+
+
+def test_offset_referral_sign_and_factor():
+    # a positive dC raises x1, so it must read positive, and at its own size
+    full_scale_step = 3.0 * 39e-15 / 1.65e-12
+    assert measure.offset_pct_fs(full_scale_step, 1.65e-12, 3.0) == pytest.approx(100.0)
+    assert measure.offset_pct_fs(-full_scale_step / 4, 1.65e-12, 3.0) == pytest.approx(-25.0)
+    assert measure.offset_pct_fs(full_scale_step, 1.65e-12, 3.0) != pytest.approx(200.0)
+    assert measure.offset_pct_fs(full_scale_step, 1.65e-12, 3.0) != pytest.approx(-100.0)
+
+
+def test_offset_referral_needs_positive_scale():
+    with pytest.raises(measure.MeasurementError):
+        measure.offset_pct_fs(1e-3, 1.5e-12, 0)
+
+
+def test_alternating_slope_ignores_the_dac_swing():
+    cycles = np.arange(8, 33)
+    values = 0.02 + 4e-4 * cycles + 0.085 * np.where(cycles % 2 == 0, 1, -1)
+    slope, swing = measure.alternating_slope(cycles, values)
+    assert slope == pytest.approx(4e-4)
+    assert swing == pytest.approx(0.085)
+
+
+def test_alternating_slope_needs_samples():
+    with pytest.raises(measure.MeasurementError):
+        measure.alternating_slope([1, 2, 3], [0, 0, 0])
 
 
 def test_weights_need_two_samples():

@@ -1,0 +1,81 @@
+* ============================================================================
+* frontend.sp: open-loop front end for the offset bench
+* ============================================================================
+* Included by every segment that enacel.checkpoint writes, after the kit
+* header and the leaf cells. The blocks and wire loads are those of
+* spice/enacel.sp up to integ1, and DAC1 takes an alternating bit.
+.param dcfs       = 0
+.param tclk       = 400n
+.param clk_delay  = 0
+.param vdd_start  = {vdd}
+.param iref_start = 10u
+.param tramp      = 1n
+.param rst_start  = 0
+.param trel       = {1.75*tclk}
+
+.include spice/integ1.sp
+.include benches/sensor.sp
+
+* ----------------------------------------------------------------------------
+* supply, clock, reset and reference current
+* ----------------------------------------------------------------------------
+Vsup   vsrc  0     pwl(0 {vdd_start} {tramp} {vdd})
+Rsup   vsrc  vdd   0.5
+Cdec   vdd   0     2n
+Vclk   clks  0     pulse(0 {vdd} {clk_delay} 1n 1n {tclk/2 - 1n} {tclk})
+Rclk   clks  clk   50
+Vrst   rsts  0     pwl(0 {rst_start} {trel} {rst_start} {trel + 1n} {vdd})
+Rrst   rsts  rstn  50
+Iref   vdd   iref  pwl(0 {iref_start} {tramp} 10u)
+Rref   vdd   iref  10meg
+
+* ----------------------------------------------------------------------------
+* clocks, bias and excitation
+* ----------------------------------------------------------------------------
+Xclk   clk rstn p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb vdd 0 clockgen
+Xbias  iref vcm ib1 ib2 vdd 0 bias
+Rib2   ib2   vdd   100k
+Xexc   0 p2 exp exn vdd 0 drivers
+
+* ----------------------------------------------------------------------------
+* alternating bit into DAC1
+* ----------------------------------------------------------------------------
+* The bit moves 3 ns after the clock falls, as the comparator output does, and
+* reaches the bit register through the comparator's output resistance. Every
+* segment starts on an even clock, so the pattern stays in step.
+Vbit   bits  0     pulse(0 {vdd} {clk_delay + tclk/2 + 3n} 1n 1n {tclk - 1n} {2*tclk})
+Rbit   bits  v     2k
+Cbit   v     0     20f
+Xreg   v p1 rstn bs bsb vdd 0 bitreg
+Xdac1  bs p2 dac1p dac1n vdd 0 drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u
++      fingers=1
+
+* ----------------------------------------------------------------------------
+* first integrator and sensor at rest
+* ----------------------------------------------------------------------------
+Xint1  snsp snsn x1p x1n dac1p dac1n vcm ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb
++      rst rstb vdd 0 integ1
+Xsens  exp exn snsp snsn sensor dc={dcfs*39f}
+
+* ----------------------------------------------------------------------------
+* wire loads
+* ----------------------------------------------------------------------------
+XWp1   p1    0 cparasitic c=60f
+XWp1b  p1b   0 cparasitic c=60f
+XWp2   p2    0 cparasitic c=60f
+XWp2b  p2b   0 cparasitic c=60f
+XWp1e  p1e   0 cparasitic c=40f
+XWp1eb p1eb  0 cparasitic c=40f
+XWp2e  p2e   0 cparasitic c=40f
+XWp2eb p2eb  0 cparasitic c=40f
+XWvcm  vcm   0 cparasitic c=50f
+XWd1p  dac1p 0 cparasitic c=20f
+XWd1n  dac1n 0 cparasitic c=20f
+
+* ----------------------------------------------------------------------------
+* Cint1 at this corner, read in the first segment
+* ----------------------------------------------------------------------------
+Vci    cit 0 pwl(0 0 100n 1)
+XCi    cit 0 cap_cmim w=31.5u l=31.5u
+
+.option rshunt=1e12

@@ -15,7 +15,7 @@ MEMS Accelerometers' (U. Sönmez, M.S. thesis, METU, 2011), section 4.1.1.
   EXN ----------| (bridge) |-- SNSN -->| ota_rfc  |------>| ota_fc   |------>| StrongARM  |--> v --> BS
    ^  drivers                          | CDS, SC  |       | SC CMFB  |       | + SR latch |     |
    |  (rails)                          | CMFB     |       +----^-----+       +------------+     |
-   |                                   +----^-----+            | DAC2 (v[n]) <-------------------+
+   |                                   +----^-----+            | DAC2 (platemux: v[n] in p2) <---+
    |                                        | DAC1 (v[n-1]) <-- bitreg <-------------------------+
   clockgen: CLK -> p1, p1e, p2, p2e, complements, lat        bias: IREF -> OTA bias currents, VCM
 ```
@@ -73,30 +73,36 @@ switching events on a NaN from the kit's PSP devices. One 223-clock run costs
 ## Use
 
 The project needs these tools on the machine: ngspice 45 with the IHP
-SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, and `signoff`,
-the sign-off command of this workplace. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending.
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and gdstk,
+KLayout's Python module in `$PYTHON_EXE` (for the kit's PCells), Magic and
+Netgen, and `signoff`, the sign-off command of this workplace. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending.
 
 The main job, the modulator at typical at -0.5, 0 and +0.5 of full scale:
 
     make sim
 
-The tests, pytest on the measurement code followed by the whole sign-off:
+The tests, pytest on the measurement code followed by the whole sign-off
+(the drawn OTA1 in signoff/ota_rfc.toml, then the modulator in
+signoff/enacel.toml):
 
     make test
 
-Other targets: `make budget` prints the error budget, `make gmid` rebuilds
-the gm/ID tables in doc/gmid/ and their plot, and
-`make bench BENCH=ota1_ac CORNER=slow` runs one bench at one corner.
+Other targets: `make layout` draws the OTA1 core into build/layout/,
+`make budget` prints the error budget, `make gmid` rebuilds the gm/ID tables
+in doc/gmid/ and their plot, `make bench BENCH=ota1_ac CORNER=slow` runs one
+bench at one corner, and `make crossed` runs every block's short bench at
+six crossed corners outside CI (benches/crossed.toml).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file |
-| benches/ | ngspice testbenches and the bench sensor |
-| enacel/ | Python: budget, gm/ID tables, measurement code, checkpointed runs and bench post scripts |
+| layout/ | gdstk script of the drawn OTA1 core |
+| benches/ | ngspice testbenches, fixtures of the segmented runs and the bench sensor |
+| enacel/ | Python: budget, gm/ID tables, measurement code, checkpointed runs, the pair-removed OTA run and bench post scripts |
 | signoff/ | sign-off configuration, the locked limits, pending items |
 | tests/ | pytest cases and planted faults |
 | doc/ | datasheet, design review, design notes, gm/ID tables and plots |
