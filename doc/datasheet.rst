@@ -55,17 +55,25 @@ slow_cold (ss, 3.0 V, -40 C, wcs). Each was printed by
 3.1 First-integrator OTA
 ------------------------
 
-The OTA1 figures are read in the integ1 network (p2, p1 and gap
-configurations) by the ``ota1_ac`` bench.
+The OTA1 figures are read on the drawn and extracted ota_rfc in the integ1
+network (p2, p1 and gap configurations) by the ``ota1_ac`` bench, which runs
+the same deck a second time on the schematic core without the feed-forward
+pair. The pair's share is the part of the UGF with the p2 load that it
+carries, and it compares the extracted OTA with the schematic core.
 
-=====================  ======  ======  ======  =========  =======
-Figure                 typ     slow    fast    slow_cold  Limit
-=====================  ======  ======  ======  =========  =======
-DC gain (dB)           79.7    77.9    80.7    80.3       >= 66
-UGF, p2 load (MHz)     55.2    47.1    63.9    51.5       >= 25
-Phase margin (deg)     72.0    66.9    75.3    70.8       >= 60
-CM margin (deg)        88.5    88.6    88.4    88.7       >= 45
-=====================  ======  ======  ======  =========  =======
+==========================  ======  ======  ======  =========  =======
+Figure                      typ     slow    fast    slow_cold  Limit
+==========================  ======  ======  ======  =========  =======
+DC gain (dB)                80.4    78.8    81.2    81.1       >= 66
+UGF, p2 load (MHz)          64.5    54.2    76.6    62.5       >= 25
+Phase margin (deg)          68.8    63.5    72.0    66.7       >= 60
+CM margin (deg)             89.1    89.2    89.1    89.2       >= 45
+p2 loop crossover (MHz)     23.5    19.3    27.2    23.5
+p1 loop crossover (MHz)     44.0    34.9    52.6    43.0
+Without the pair: UGF       55.2    47.1    63.9    51.5
+Without the pair: margin    72.0    66.8    75.2    70.8
+Pair's share of UGF (%)     14.5    13.1    16.6    17.6       >= 8
+==========================  ======  ======  ======  =========  =======
 
 3.2 Second-integrator OTA
 -------------------------
@@ -160,7 +168,7 @@ the plan's budget), and the plain mean adds up to 0.004 to it.
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
 from an operating point solved at VDD = 0, releases reset at 11.75 clocks
-and counts 200 clocks from clock 32, at +0.5 of full scale. The runs were
+and counts 100 clocks from clock 32, at +0.5 of full scale. The runs were
 ``signoff sim signoff/enacel.toml startup --corner CORNER``.
 
 =========  ========  =======  ======  =======
@@ -173,12 +181,55 @@ fast       0.63832   0.635    0.0135  0.25 ns
 slow_cold  0.61356   0.615    0.0112  2 ns
 =========  ========  =======  ======  =======
 
+3.6 Offset
+----------
+
+The ``offset`` bench runs the front end alone (bench sensor at dC = 0,
+excitation drivers, clock generator, bias, integ1, and DAC1 fed an
+alternating bit through the bit register) open loop for 34 clocks, and fits
+the x1 ramp a cycle at the end of p2 of clocks 8 to 32, apart from the
+alternating DAC1 step. The ramp is referred to the sensor through the
+corner's Cint1 and the excitation swing, both read in the run, as
+dC = ramp x Cint1 / Vexc, in % of the 39 fF full scale. The row takes the
+mean and 3 sigma of 20 fixed-seed mismatch samples at typ, and the spread
+shows that the kit's mismatch is drawn (the K mirror devices are separate
+instances for that reason).
+
+=====================================  ==========  ============
+Figure, 20 samples at typ              Value       Limit
+=====================================  ==========  ============
+Offset, mean (% FS)                    -0.030
+Offset, sigma (% FS)                   0.036
+Offset, mean - 3 sigma (% FS)          -0.137      >= -5 (-1)
+Offset, mean + 3 sigma (% FS)          +0.077      <= +5 (+1)
+=====================================  ==========  ============
+
+The figures come from ``signoff sim signoff/enacel.toml offset --corner
+typ`` on the drawn OTA; the limits in parentheses are the stretch row. The
+referral was checked once with a known input, on the circuit before the
+review's repairs: a dC of +2 % of full scale read +1.93 % and dC = 0 read
+-0.05 %, so the known step came out as 1.98 % (``signoff sim
+signoff/enacel.toml offset --corner typ --samples 0 --at dcfs=0.02``, and
+the same at dcfs=0).
+
+3.7 Layout
+----------
+
+The OTA1 core (ota_rfc) is drawn by ``layout/ota_rfc.py`` and judged by
+``signoff run signoff/ota_rfc.toml``: KLayout DRC with zero errors, LVS
+matching the schematic (36 devices and 20 nets after the split input and
+mirror devices are merged), capacitance-only extraction, and the open-loop
+gain of the extracted cell at every corner (80.5, 78.9, 81.3 and 81.2 dB at
+typ, slow, fast and slow_cold, against 66 dB). The cell is 3506 um2.
+doc/plots/ota_rfc_layout.png shows it. Every bench of signoff/enacel.toml
+that holds ota_rfc simulates the extracted netlist.
+
 4 Not yet measured or built
 ===========================
 
 Everything that is not met, not measured or not built is listed in
-signoff/pending, which CI prints. This covers the front-end offset bench and
-its 20 mismatch samples, the real-number model and its benches (agreement
-and SNDR), the sinc3 decimator with its bench, reset test and flow, the OTA1
-layout with its extracted netlist, the remaining planted faults, and the
-open faults L1, L2 and L5 of the design review.
+signoff/pending, which CI prints. This covers the real-number model and its
+benches (agreement and SNDR), the sinc3 decimator with its bench, reset test
+and flow, the remaining planted faults (a circuit fault that moves a model
+figure and a logic fault), the run time of the whole-circuit transients, and
+the bias headroom at two crossed corners outside the locked ones.

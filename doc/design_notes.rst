@@ -128,6 +128,13 @@ excitation as it was, and narrow long devices on the DAC1 instance
 0.36 ns of the excitation's and the 10 to 90 % edges within 0.81 ns at every
 corner (``signoff sim signoff/enacel.toml drivers --corner
 typ,slow,fast,slow_cold``).
+The offset bench, run over its 20 samples at typ (``signoff sim
+signoff/enacel.toml offset --corner typ``), showed that neither edge costs
+offset. With the fast DAC1 edges (and the schematic OTA of that time) the
+offset was -0.058 % of full scale on average with a sigma of 0.056 %, so
+-0.225 to +0.110 % at 3 sigma. With the matched edges and the drawn OTA it is
+-0.030 % with a sigma of 0.036 %, -0.137 to +0.077 % at 3 sigma, against
++-5 % (stretch +-1 %).
 
 Cause: the comparator output v changes in the p1-to-p2 gap, 2.3 to 3.6 ns
 before p2 rises, and the DAC2 plates were driven as v XOR p2. A changed bit
@@ -279,11 +286,13 @@ PSP internal nodes, branch currents and the nodes that bench sources drive
 do not. A segment that stops, or leaves a NaN, is run again alone from the
 same checkpoint with the next rung of a fixed ladder of largest steps (2, 1,
 0.5, 0.25 and 0.125 ns, gear throughout), and a segment that exhausts the ladder
-fails the run. The rerun goes only as far as the first checkpoint after the
-stop (the first segment, which holds reset and the supply ramp, is always
-rerun whole), and the chain goes on from there on the first rung. Bits and
-supply power are joined over the segments, with the repeated point at each
-join dropped.
+fails the run. A source with a corner at every checkpoint instant puts an
+exact time point there, so a run that stops keeps a restart state at the
+last checkpoint it passed. The run is kept up to that checkpoint, the next
+rung runs from there to the first checkpoint after the stop, and the chain
+goes on from there on the first rung. The first segment, which holds reset
+and the supply ramp, is always rerun whole. Bits and supply power are
+joined over the segments, with the repeated point at each join dropped.
 
 A segmented run matches an unsegmented one. At typ and dcfs = 0 the
 unsegmented deck above completed 223 clocks, and its 200 counted bits are

@@ -66,11 +66,12 @@ PLANS = {
         first=FROM_RESET,
         later=LATER),
     # supply and IREF ramp over 10 clocks, clock starts with the full supply,
-    # reset released at 11.75 clocks
+    # reset released at 11.75 clocks, 100 clocks counted from clock 32
     "startup": Plan(
         fixture="benches/modulator.sp",
-        ends=tuple(range(13, 234, 10)),
+        ends=tuple(range(13, 134, 10)),
         first_counted=32,
+        cycles=100,
         first={"clk_delay": "{10*tclk}", "vdd_start": "0", "iref_start": "0",
                "tramp": "{10*tclk}", "rst_start": "0", "trel": "{11.75*tclk}"},
         later=LATER,
@@ -198,6 +199,39 @@ class Segment:
     def duration(self):
         return (self.end - self.start) * TCLK if self.start else self.end * TCLK - LEAD
 
+    def instant(self, clock):
+        """Time of the checkpoint before the edge of a clock, in the segment."""
+        return (clock - self.start) * TCLK if self.start else clock * TCLK - LEAD
+
+
+MARK = "checkpoint_mark"
+
+
+def marks(segment):
+    """A source whose corners put a time point on every checkpoint inside
+    the segment, so that a run that stops keeps an exact restart state."""
+    times = [segment.instant(clock) for clock in range(segment.start + 1, segment.end)]
+    if not times:
+        return []
+    corners = " ".join(f"{time:.12g} 0" for time in times)
+    return [f"Vmark {MARK} 0 pwl(0 0 {corners})"]
+
+
+def salvage(segment, values, granule=1):
+    """The last checkpoint that a stopped run passed, and its row: the run
+    is kept up to there. None for the first segment or no such point."""
+    if segment.start == 0:
+        return None
+    finite = np.all(np.isfinite(values), axis=1)
+    good = int(np.argmin(finite)) if not finite.all() else values.shape[0]
+    for clock in range(segment.end - 1, segment.start, -1):
+        if clock % granule:
+            continue
+        rows = np.flatnonzero(np.abs(values[:good, 0] - segment.instant(clock)) < 1e-15)
+        if rows.size:
+            return clock, int(rows[-1])
+    return None
+
 
 def retry_end(segment, values, granule=1):
     """End of the rerun of a segment that stopped: the first checkpoint after
@@ -232,6 +266,7 @@ def deck(segment, header, netlist, fixture, saved, analysis, dcfs, title):
              f".param dcfs = {dcfs}"]
     lines += [f".param {name} = {value}" for name, value in segment.params.items()]
     lines += [f".ic v({node}) = {volts:.17g}" for node, volts in segment.state.items()]
+    lines += marks(segment)
     lines += [f".option method={METHOD}", ".save " + " ".join(saved), *analysis, ".end"]
     return "\n".join(lines) + "\n"
 
@@ -260,13 +295,17 @@ def node_names(folder, header, netlist, dcfs, plan, title):
     return [name for name in names if name.startswith("v(") and "#" not in name]
 
 
-def run_segment(folder, segment, header, netlist, fixture, saved, dcfs, title, granule=1):
-    """Run a segment up its ladder. A rerun goes only as far as the first
-    checkpoint after the stop, and the chain goes on from there on the first
-    rung. Returns the rung used, the segment as run and its waveforms."""
-    for rung, step in enumerate(LADDER):
+def run_segment(folder, segment, header, netlist, fixture, saved, dcfs, title, granule=1,
+                first_rung=0):
+    """Run a segment up its ladder from first_rung. A run that stops is kept
+    up to the last checkpoint it passed, and the rest goes on from there on
+    the next rung, as far as the first checkpoint after the stop. Returns the
+    rung, the segment as kept, its waveforms, and the end of that rerun (None
+    when the segment finished); None when the ladder is exhausted."""
+    for rung in range(first_rung, len(LADDER)):
         name = f"segment{segment.index + 1:02d}_{rung}"
-        text = deck(segment, header, netlist, fixture, saved, transient(segment, step), dcfs, title)
+        text = deck(segment, header, netlist, fixture, saved, transient(segment, LADDER[rung]),
+                    dcfs, title)
         ngspice(folder, name, text)
         try:
             names, values = read_raw(folder / "segment.raw")
@@ -275,8 +314,14 @@ def run_segment(folder, segment, header, netlist, fixture, saved, dcfs, title, g
         done = values.shape[0] >= 2 and abs(values[-1, 0] - segment.duration) <= 1e-15
         if done and np.all(np.isfinite(values)):
             (folder / "segment.raw").unlink()
-            return rung, segment, names, values
-        segment = replace(segment, end=retry_end(segment, values, granule))
+            return rung, segment, names, values, None
+        rerun_end = retry_end(segment, values, granule)
+        kept = salvage(segment, values, granule)
+        if kept is not None and rung + 1 < len(LADDER):
+            clock, row = kept
+            (folder / "segment.raw").unlink()
+            return rung, replace(segment, end=clock), names, values[:row + 1], rerun_end
+        segment = replace(segment, end=rerun_end)
     return None
 
 
@@ -295,26 +340,28 @@ class Chain:
 
 def run_chain(folder, plan, header, netlist, dcfs, title, watched):
     """Every segment of a plan in turn; None when one exhausts the ladder."""
-    driven = driven_nodes((ROOT / plan.fixture).read_text())
+    driven = driven_nodes((ROOT / plan.fixture).read_text()) | {MARK}
     nodes = node_names(folder, header, netlist, dcfs, plan, title)
     saved = [*nodes, *watched]
 
     pieces = {name: [] for name in watched}
     state, first, rungs = {}, None, []
-    start, index = 0, 0
+    start, index, first_rung, rerun_end = 0, 0, 0, None
     while start < plan.ends[-1]:
-        end = min(end for end in plan.ends if end > start)
+        end = rerun_end or min(end for end in plan.ends if end > start)
         segment = Segment(index, start, end, plan.first if start == 0 else plan.later, state)
         done = run_segment(folder, segment, header, netlist, plan.fixture, saved, dcfs, title,
-                           plan.granule)
+                           plan.granule, first_rung)
         if done is None:
             print(f"checkpoint: segment {index + 1} (from clock {start}) stopped on every "
                   f"rung of the ladder {' '.join(LADDER)}", file=sys.stderr)
             return None
-        rung, segment, names, values = done
+        rung, segment, names, values, rerun_end = done
         rungs.append(rung)
+        kept = ", stopped later and kept" if rerun_end else ""
         print(f"segment {index + 1:2d}: clocks {segment.start:3d} to {segment.end:3d}, "
-              f"largest step {LADDER[rung]}")
+              f"largest step {LADDER[rung]}{kept}")
+        first_rung = rung + 1 if rerun_end else 0
 
         offset = 0.0 if start == 0 else start * TCLK - LEAD
         column = {name: number for number, name in enumerate(names)}

@@ -172,3 +172,30 @@ def test_rerun_never_runs_past_the_segment_end():
     segment = checkpoint.Segment(2, 13, 23, {})
     values = np.array([[0.0, 1.0], [9.9 * checkpoint.TCLK, 1.0]])
     assert checkpoint.retry_end(segment, values) == 23
+
+
+def test_marks_fall_on_every_inner_checkpoint():
+    later = checkpoint.Segment(3, 13, 16, {})
+    assert checkpoint.marks(later) == [
+        f"Vmark {checkpoint.MARK} 0 pwl(0 0 {checkpoint.TCLK:.12g} 0 {2 * checkpoint.TCLK:.12g} 0)"]
+    first = checkpoint.Segment(0, 0, 2, {})
+    assert f"{checkpoint.TCLK - 10e-9:.12g} 0)" in checkpoint.marks(first)[0]
+    assert checkpoint.marks(checkpoint.Segment(1, 3, 4, {})) == []
+
+
+def test_salvage_keeps_the_run_to_the_last_checkpoint_passed():
+    segment = checkpoint.Segment(4, 43, 53, {})
+    tclk = checkpoint.TCLK
+    times = [0.0, tclk, 2 * tclk, 3 * tclk, 3 * tclk + 5e-9, 3 * tclk + 6e-9]
+    values = np.column_stack((times, [1, 1, 1, 1, 1, np.nan]))
+    assert checkpoint.salvage(segment, values) == (46, 3)
+    # on even clocks only, from a segment that starts on clock 44
+    assert checkpoint.salvage(checkpoint.Segment(4, 44, 54, {}), values, granule=2) == (46, 2)
+
+
+def test_no_salvage_in_the_first_segment_or_before_a_checkpoint():
+    tclk = checkpoint.TCLK
+    values = np.column_stack(([0.0, tclk - 10e-9, tclk], [1, 1, np.nan]))
+    assert checkpoint.salvage(checkpoint.Segment(0, 0, 3, {}), values) is None
+    early = np.column_stack(([0.0, 5e-9, 6e-9], [1, 1, np.nan]))
+    assert checkpoint.salvage(checkpoint.Segment(2, 13, 23, {}), early) is None
