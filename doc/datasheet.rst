@@ -101,32 +101,51 @@ refers each to charge (C_x for p1, Cint1 (1 - beta) for p2), and takes
 =====================  ======  ======  ======  =========  =======
 Figure                 typ     slow    fast    slow_cold  Limit
 =====================  ======  ======  ======  =========  =======
-Noise, estimate (aF)   5.54    6.95    4.49    5.22       <= 10
+Noise, estimate (aF)   5.24    6.63    4.21    4.94       <= 10
 =====================  ======  ======  ======  =========  =======
+
+These and the figures of section 3.4 come from ``signoff sim
+signoff/enacel.toml noise integ1 bias drivers dac2_timing clockgen
+comparator integ2_step --corner typ,slow,fast,slow_cold``, with the drawn
+OTA1 wherever a bench holds it.
 
 3.4 First integrator, clocks and comparator
 -------------------------------------------
 
-The ``integ1`` bench runs two integ1 copies from the real clockgen, puts
-x1 = +-0.25 V on them and measures the leak over 20 cycles and the step in
-each phase. The ``clockgen`` bench drives CLK through 50 Ohm with 1 ns edges.
+The ``integ1`` bench runs two integ1 copies from the real clockgen in
+checkpointed segments, puts x1 = +-0.25 V on them and measures the leak over
+20 cycles and the step in each phase. The ``clockgen`` bench drives CLK
+through 50 Ohm with 1 ns edges. The ``drivers`` bench loads EXP and EXN with
+2.34 pF and each DAC1 plate with Cref1 and 20 fF, and ``dac2_timing`` runs
+the clock generator, comparator, bit register and plate multiplexer on a bit
+pattern.
 
 =================================  ======  ======  ======  =========  =========
 Figure                             typ     slow    fast    slow_cold  Limit
 =================================  ======  ======  ======  =========  =========
-integ1 retention per cycle         0.9995  0.9995  0.9994  0.9995     >= 0.999
-integ1 step overshoot, p1 (%)      0.17    3.80    0.01    0.65       <= 10
-integ1 step overshoot, p2 (%)      0.06    0.00    0.06    0.01       <= 10
+integ1 retention per cycle         0.9997  0.9997  0.9996  0.9996     >= 0.999
+integ1 step overshoot, p1 (%)      3.41    7.51    1.82    5.40       <= 10
+integ1 step overshoot, p2 (%)      0.00    0.09    0.00    0.00       <= 10
 p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
 p2 fall to p1e rise (ns)           3.69    4.77    2.86    4.44       >= 1
 gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
 gap p2 to p1 (ns)                  3.66    4.68    2.87    4.40       2 to 10
 comparator, 1 mV decision (ns)     0.57    0.89    0.38    0.64       <= 10
 EXP/EXN crossing skew (ns)         0.02    0.17    0.16    0.12       <= 0.5
-ota_rfc bias current (uA)          20.11   20.20   20.11   20.03      19 to 21
-ota_fc bias current (uA)           10.06   10.10   10.06   10.02      9.5 to 10.5
+DAC1 to excitation crossing (ns)   0.04    0.36    0.28    0.21       <= 0.5
+DAC1 to excitation edge time (ns)  0.09    0.81    0.38    0.33       <= 1
+DAC2 plate changes in a gap        1       1       1       1          <= 1
+ota_rfc bias current (uA)          20.03   20.03   20.04   20.03      19 to 21
+ota_fc bias current (uA)           10.02   10.02   10.02   10.01      9.5 to 10.5
+bias mirror Vds - Vdsat (V)        0.128   0.116   0.129   0.194      >= 0.1
+bias cascode Vds - Vdsat (V)       0.232   0.168   0.272   0.127      >= 0.1
 integ2 gain a2                     0.4993  0.4991  0.4995  0.4992     0.49 to 0.51
 =================================  ======  ======  ======  =========  =========
+
+The integ1 overshoot rose from under 4 % with the first OTA to 7.5 % at slow
+with the feed-forward pair, which raises the p1 loop's crossover. The DAC2
+row counts the plate changes around each non-overlap gap over a bit pattern
+with changes and repeats, against two for the drive of the first circuit.
 
 3.5 Whole modulator
 -------------------

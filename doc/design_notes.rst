@@ -372,15 +372,31 @@ outside the project.
 2.8 Continuous integration time
 -------------------------------
 
-CI makes 16 whole-circuit runs (three inputs and start-up at four corners)
-of 28 to 44 CPU minutes each, about 550 CPU minutes in all, on 8 cores. A
-whole ``.ci/run`` therefore takes well over the 30 minutes that CI aims at.
-Packed onto 8 cores with the short benches beside them, that is an estimated
-75 to 90 minutes, inside the 120 minutes that a CI run may take but with
-little margin, and a machine with fewer cores would not finish in time. The
-runs cannot be shortened without dropping clocks or corners that the
-density and start-up rows need, so the fix has to come from a faster
-circuit (section 2.5).
+CI makes 16 whole-circuit runs (three inputs at four corners and start-up
+at four corners) and 20 offset samples, beside the short benches, on 8
+cores. Before the OTA was drawn a whole ``.ci/run`` took 77.8 minutes, with
+runs of 28 to 44 CPU minutes.
+
+Cause: the drawn OTA made every whole-circuit run slower. Its extraction
+splits the matched devices into halves, which adds PSP instances (about
+14 % more CPU a segment, section 3.1), and the extracted netlist stopped
+more often: in a full ``.ci/run`` of the first commit with the drawn OTA
+the runs took 38.6 CPU minutes at slow (no stop), 46.4 to 47.5 at typ (3 to
+7 stops) and 56.0 at fast with 0 of full scale (6 stops), and fast at -0.5
+had passed 50 segment runs. That run was stopped after 90 minutes, with
+start-up not begun, on course for well over the 120 minutes that a CI run
+may take.
+Fix: a stopped segment keeps its run up to the last checkpoint it passed
+(section 2.6), so a stop costs the rerun of one or two clocks rather than
+of the whole segment, and the start-up bench counts 100 clocks after its 20
+settling clocks instead of 200. The start-up row judges whether the
+modulator starts from a dead supply; the density rows at every corner keep
+their 200 counted clocks.
+
+The CI time stays far above the 30 minutes that CI aims at, because a
+223-clock run costs four to six times the 10 CPU minutes aimed at, and 16 of
+them run two deep on 8 cores. A faster circuit at the switching edges is
+the remaining lever (section 2.5).
 
 2.9 Crossed corners
 -------------------

@@ -36,39 +36,42 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 
 ## Results
 
-The figures below are from the schematic (transistors with the kit's
-junction areas and cparasitic wire loads) at the four corners of the
-specification (typ, slow, fast, slow_cold). Each comes from
-`signoff sim signoff/enacel.toml BENCH --corner CORNER`, and the datasheet,
-doc/datasheet.rst, names the run behind every figure. Rows not met, not yet
-measured or not yet built are listed in signoff/pending, which CI prints.
+The figures below come from `signoff sim signoff/enacel.toml BENCH --corner
+CORNER` and from `make test` at the four corners of the specification (typ,
+slow, fast, slow_cold). The OTA1 core is drawn: every bench that holds it
+simulates its capacitance-only extraction, and the rest of the circuit is
+the schematic with the kit's junction areas and cparasitic wire loads. The
+datasheet, doc/datasheet.rst, names the run behind every figure. Rows not
+met, not yet measured or not yet built are listed in signoff/pending, which
+CI prints.
 
-| Figure | Bench | Result | Limit |
-|---|---|---|---|
-| OTA1 DC gain | ota1_ac | 77.9 to 80.7 dB | 66 dB or more |
-| OTA1 UGF with the p2 load | ota1_ac | 47.1 to 63.9 MHz | 25 MHz or more |
-| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | 66.9 to 75.3 deg | 60 deg or more |
-| OTA1 common-mode margin | ota1_ac | 88.4 to 88.7 deg | 45 deg or more |
-| OTA2 phase margin | ota2_ac | 64.6 to 68.7 deg | 60 deg or more |
-| OTA2 common-mode margin | ota2_ac | 75.5 to 76.5 deg | 45 deg or more |
-| In-band capacitance noise (estimate) | noise | 4.49 to 6.95 aF | 10 aF or less |
-| integ1 retention per cycle | integ1 | 0.9994 to 0.9995 | 0.999 or more |
-| Late to early non-overlap | clockgen | 2.86 to 4.78 ns | 1 ns or more |
-| Density error at -0.5, 0 and +0.5 of full scale, typ | modulator | 0 to 0.00025 | 0.03 or less |
-| Density error, every corner | modulator | 0 to 0.0148 | 0.03 or less |
-| Density error after start-up from a dead supply | startup | 0.00025 to 0.0148 | 0.03 or less |
-| Supply power at typ | modulator | 1.642 to 1.645 mW | 4.5 mW or less |
+| Figure | Bench | Netlist | Result | Limit |
+|---|---|---|---|---|
+| OTA1 DC gain | ota1_ac | extracted OTA1 | 78.8 to 81.2 dB | 66 dB or more |
+| OTA1 UGF with the p2 load | ota1_ac | extracted OTA1 | 54.2 to 76.6 MHz | 25 MHz or more |
+| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | extracted OTA1 | 63.5 to 72.0 deg | 60 deg or more |
+| OTA1 common-mode margin | ota1_ac | extracted OTA1 | 89.1 to 89.2 deg | 45 deg or more |
+| OTA1 feed-forward pair's share of the UGF | ota1_ac | extracted OTA1, schematic core | 13.1 to 17.6 % | 8 % or more (own row) |
+| OTA1 open-loop gain, drawn cell alone | ota_rfc_gain | extracted | 78.9 to 81.3 dB | 66 dB or more |
+| OTA2 phase margin | ota2_ac | schematic | 64.6 to 68.7 deg | 60 deg or more |
+| OTA2 common-mode margin | ota2_ac | schematic | 75.5 to 76.5 deg | 45 deg or more |
+| Channel offset, mean and 3 sigma of 20 samples at typ | offset | extracted OTA1 | -0.137 to +0.077 % FS | +-5 % (stretch +-1 %) |
+| Density error at -0.5, 0 and +0.5 of full scale, typ | modulator | extracted OTA1 | 0 to 0.0002 | 0.03 or less |
+| Density error, slow | modulator | extracted OTA1 | 0 to 0.0148 | 0.03 or less |
+| Supply power at typ | modulator | extracted OTA1 | 1.635 to 1.637 mW | 4.5 mW or less |
 
-At typ the weighted densities are 0.37545, 0.50000 and 0.62455 against the
+At typ the weighted densities are 0.37535, 0.50000 and 0.62475 against the
 capacitor-ratio ideals of 0.37520, 0.5 and 0.62480. The errors at the other
 corners are mostly the cap_cmim corner term of Cref1 against the fixed bench
-sensor, as the plan predicts.
+sensor, as the plan predicts. The fast and slow_cold densities, start-up,
+noise and the block rows of the circuit as it now stands are in the
+datasheet, section 3, with the run that made each.
 
 Every whole-circuit run completes its clocks as checkpointed segments
 (`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
-switching events on a NaN from the kit's PSP devices. One 223-clock run costs
-28 to 44 CPU minutes, so a whole `.ci/run` takes well over an hour on 8 cores
-(Enacel design notes, sections 2.5 to 2.7).
+switching events on a NaN from the kit's PSP devices. One 223-clock run
+with the drawn OTA costs 39 to 56 CPU minutes, so a whole `.ci/run` takes
+well over an hour on 8 cores (Enacel design notes, sections 2.5 to 2.8).
 
 ## Use
 
