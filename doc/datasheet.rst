@@ -26,22 +26,22 @@ matched 3 ns edges, and a plate multiplexer drives the second DAC.
 
 The table below lists the blocks, one hand-written SPICE subcircuit each.
 
-===========  ========================================================  ============
-Cell         Function                                                  Transistors
-===========  ========================================================  ============
-ota_rfc      recycling folded cascode, NMOS quadruplet, K = 3, FF pair  32
-cmfb_sc      switched-capacitor CMFB with a reset state                 22
-integ1       CDS integrator, Cint1 1.5 pF, Cref1 39.06 fF, 2 pF loads   76
-ota_fc       folded cascode, 120 uA                                     18
-integ2       bottom-plate integrator, Cs2 200 fF, Ci2 400 fF            52
-comparator   StrongARM latch and NAND SR latch                          27
-bitreg       rising-edge register, cleared by RST_N                     15
-clockgen     non-overlapping phases, early phases, lat, reset buffers   66
-drivers      q = d XOR ph between the rails, excitation and DAC1        20
-platemux     q = ph ? a : b between the rails, DAC2                     28
-bias         IREF mirrors (20 and 10 uA), VCM divider with decoupling   16
-tgate        sg13_hv transmission gate                                  2
-===========  ========================================================  ============
+===========  ==========================================================  ===========
+Cell         Function                                                    Transistors
+===========  ==========================================================  ===========
+ota_rfc      recycling folded cascode, quadruplet, K = 3, FF pair        32
+cmfb_sc      switched-capacitor CMFB with a reset state                  22
+integ1       CDS integrator, Cint1 1.5 pF, Cref1 39.06 fF, 2 pF loads    76
+ota_fc       folded cascode, 120 uA                                      18
+integ2       bottom-plate integrator, Cs2 200 fF, Ci2 400 fF             52
+comparator   StrongARM latch and NAND SR latch                           27
+bitreg       rising-edge register, cleared by RST_N                      15
+clockgen     non-overlapping phases, early phases, lat, reset buffers    66
+drivers      q = d XOR ph between the rails, excitation and DAC1         20
+platemux     q = ph ? a : b between the rails, DAC2                      28
+bias         IREF mirrors (20 and 10 uA), VCM divider with decoupling    16
+tgate        sg13_hv transmission gate                                   2
+===========  ==========================================================  ===========
 
 3 Characteristics
 =================
@@ -156,28 +156,25 @@ triangular weighted and plain densities, the density error (the larger of
 the two errors), the supply power over the 200 counted clocks and the corner's
 Cref1. The capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1),
 with Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
-0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The runs were
-``signoff sim signoff/enacel.toml modulator --corner CORNER --at
-dcfs=-0.5,0,0.5 --samples 0`` (fast +0.5 and slow_cold +0.5 as separate runs
-with ``--at dcfs=0.5``, and the slow_cold run at -0.5 and 0 read from its own
-command logs).
+0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The figures
+come from ``make test`` (``signoff run signoff/enacel.toml``) on a clean
+clone of the commit that brought the kept-checkpoint reruns, with the drawn
+OTA1. The run at fast +0.5 of full scale, the three slow_cold runs and the
+start-up runs of the circuit as it now stands had not finished when this
+table was written, and are not listed.
 
 =========  =====  ========  =======  ======  =======  ======  =======
-Corner     dcfs   Weighted  Plain    Error   Power    Cref1   Highest
-                                             (mW)     (fF)    rung
+Corner     dcfs   Weighted  Plain    Error   Power    Cref1   CPU
+                                             (mW)     (fF)    (min)
 =========  =====  ========  =======  ======  =======  ======  =======
-typ        -0.5   0.37545   0.375    0.0003  1.645    39.06   1 ns
-typ        0      0.50000   0.500    0.0000  1.642    39.06   1 ns
-typ        +0.5   0.62455   0.625    0.0003  1.645    39.06   1 ns
-slow       -0.5   0.38653   0.390    0.0148  1.512    42.90   2 ns
-slow       0      0.50000   0.500    0.0000  1.509    42.90   2 ns
-slow       +0.5   0.61347   0.610    0.0148  1.512    42.90   2 ns
-fast       -0.5   0.36168   0.365    0.0135  1.779    35.23   0.25 ns
-fast       0      0.50000   0.500    0.0000  1.776    35.23   1 ns
-fast       +0.5   0.63832   0.635    0.0135  1.779    35.23   0.25 ns
-slow_cold  -0.5   0.38644   0.385    0.0112  1.363    42.88   0.5 ns
-slow_cold  0      0.50000   0.500    0.0000  1.361    42.88   1 ns
-slow_cold  +0.5   0.61356   0.615    0.0112  1.363    42.88   1 ns
+typ        -0.5   0.37535   0.375    0.0002  1.636    39.06   39.6
+typ        0      0.50000   0.500    0.0000  1.635    39.06   37.7
+typ        +0.5   0.62475   0.625    0.0002  1.637    39.06   38.4
+slow       -0.5   0.38653   0.390    0.0148  1.492    42.90   36.0
+slow       0      0.50000   0.500    0.0000  1.490    42.90   35.9
+slow       +0.5   0.61356   0.615    0.0112  1.492    42.90   35.8
+fast       -0.5   0.36178   0.365    0.0134  1.779    35.23   45.5
+fast       0      0.50000   0.500    0.0000  1.778    35.23   40.5
 =========  =====  ========  =======  ======  =======  ======  =======
 
 The density error limit is 0.03 at every corner and the power limit 4.5 mW
@@ -187,18 +184,11 @@ the plan's budget), and the plain mean adds up to 0.004 to it.
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
 from an operating point solved at VDD = 0, releases reset at 11.75 clocks
-and counts 100 clocks from clock 32, at +0.5 of full scale. The runs were
-``signoff sim signoff/enacel.toml startup --corner CORNER``.
-
-=========  ========  =======  ======  =======
-Corner     Weighted  Plain    Error   Highest
-                                      rung
-=========  ========  =======  ======  =======
-typ        0.62455   0.625    0.0003  1 ns
-slow       0.61347   0.610    0.0148  2 ns
-fast       0.63832   0.635    0.0135  0.25 ns
-slow_cold  0.61356   0.615    0.0112  2 ns
-=========  ========  =======  ======  =======
+and counts 100 clocks from clock 32, at +0.5 of full scale. On the first
+circuit, before the review's repairs and with 200 counted clocks, it gave
+errors of 0.0003, 0.0148, 0.0135 and 0.0112 at typ, slow, fast and
+slow_cold. The circuit as it now stands had not finished its start-up runs
+when this was written.
 
 3.6 Offset
 ----------

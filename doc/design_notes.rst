@@ -303,8 +303,9 @@ At +0.5 of full scale the segmented run gives a weighted density of 0.62455,
 equal to the figure of an earlier prototype of this scheme.
 
 Most segments finish on the first rung. The table below lists the segments
-that needed a smaller largest step in each run of section 3.5 of the
-datasheet (segment numbers count from 1; segment 1 ends at clock 3 for the
+that needed a smaller largest step in each run of the first circuit, before
+the review's repairs and the drawn OTA, when a stopped segment was rerun
+whole (segment numbers count from 1; segment 1 ends at clock 3 for the
 modulator and at clock 13 for start-up, and every later one holds 10
 clocks), with the CPU time of the whole run.
 
@@ -335,6 +336,28 @@ The fast corner needs the smallest steps, and three of its runs reached
 0.25 ns, the fourth rung. A fifth rung of 0.125 ns was added to the ladder
 after those runs, so that a segment has one more chance before the run
 fails. It has not been needed yet.
+
+With the drawn OTA and the kept-checkpoint reruns, the runs of ``make test``
+on a clean clone needed these spans on a smaller step (clock spans, every
+other span on 2 ns); the slow corner needed none.
+
+=========  ==========  ===================================================  ========
+Corner     dcfs        Spans and rung used                                  CPU min
+=========  ==========  ===================================================  ========
+typ        -0.5        38-39, 76-77, 135-136, 138-139, 183-184, 190-191     39.6
+                       at 1 ns
+typ        0           65-66 at 1 ns                                        37.7
+typ        +0.5        72-73, 155-156 at 1 ns                               38.4
+slow       all three   none                                                 35.8 to
+                                                                            36.0
+fast       -0.5        0-3, 42-43, 127-128, 167-168, 189-190, 221-222 at    45.5
+                       1 ns; 11-12, 39-40, 47-48, 80-81, 94-95, 174-175,
+                       188-189 at 0.5 ns
+fast       0           136-137, 153-154, 195-196, 211-212 at 1 ns           40.5
+=========  ==========  ===================================================  ========
+
+The other runs of that test had not finished when these notes were
+written.
 
 2.7 Short benches in segments
 -----------------------------
