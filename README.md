@@ -70,7 +70,7 @@ datasheet, section 3, with the run that made each.
 Every whole-circuit run completes its clocks as checkpointed segments
 (`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
 switching events on a NaN from the kit's PSP devices. One 223-clock run
-with the drawn OTA costs 39 to 56 CPU minutes, so a whole `.ci/run` takes
+with the drawn OTA costs 36 to 46 CPU minutes, so a whole `.ci/run` takes
 well over an hour on 8 cores (Enacel design notes, sections 2.5 to 2.8).
 
 ## Use
