@@ -159,9 +159,9 @@ with Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
 0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The figures
 come from ``make test`` (``signoff run signoff/enacel.toml``) on a clean
 clone of the commit that brought the kept-checkpoint reruns, with the drawn
-OTA1. The run at fast +0.5 of full scale, the three slow_cold runs and the
-start-up runs of the circuit as it now stands had not finished when this
-table was written, and are not listed.
+OTA1. The slow_cold run at -0.5 of full scale and the start-up runs of the
+circuit as it now stands had not finished when this table was written, and
+are not listed.
 
 =========  =====  ========  =======  ======  =======  ======  =======
 Corner     dcfs   Weighted  Plain    Error   Power    Cref1   CPU
@@ -175,6 +175,9 @@ slow       0      0.50000   0.500    0.0000  1.490    42.90   35.9
 slow       +0.5   0.61356   0.615    0.0112  1.492    42.90   35.8
 fast       -0.5   0.36178   0.365    0.0134  1.779    35.23   45.5
 fast       0      0.50000   0.500    0.0000  1.778    35.23   40.5
+fast       +0.5   0.63832   0.635    0.0135  1.779    35.23   38.1
+slow_cold  0      0.50000   0.500    0.0000  1.370    42.88   37.9
+slow_cold  +0.5   0.61356   0.615    0.0112  1.372    42.88   38.2
 =========  =====  ========  =======  ======  =======  ======  =======
 
 The density error limit is 0.03 at every corner and the power limit 4.5 mW
