@@ -159,9 +159,7 @@ with Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
 0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The figures
 come from ``make test`` (``signoff run signoff/enacel.toml``) on a clean
 clone of the commit that brought the kept-checkpoint reruns, with the drawn
-OTA1. The slow_cold run at -0.5 of full scale and the start-up runs of the
-circuit as it now stands had not finished when this table was written, and
-are not listed.
+OTA1.
 
 =========  =====  ========  =======  ======  =======  ======  =======
 Corner     dcfs   Weighted  Plain    Error   Power    Cref1   CPU
@@ -176,6 +174,7 @@ slow       +0.5   0.61356   0.615    0.0112  1.492    42.90   35.8
 fast       -0.5   0.36178   0.365    0.0134  1.779    35.23   45.5
 fast       0      0.50000   0.500    0.0000  1.778    35.23   40.5
 fast       +0.5   0.63832   0.635    0.0135  1.779    35.23   38.1
+slow_cold  -0.5   0.38644   0.385    0.0112  1.372    42.88   40.5
 slow_cold  0      0.50000   0.500    0.0000  1.370    42.88   37.9
 slow_cold  +0.5   0.61356   0.615    0.0112  1.372    42.88   38.2
 =========  =====  ========  =======  ======  =======  ======  =======
@@ -190,8 +189,10 @@ from an operating point solved at VDD = 0, releases reset at 11.75 clocks
 and counts 100 clocks from clock 32, at +0.5 of full scale. On the first
 circuit, before the review's repairs and with 200 counted clocks, it gave
 errors of 0.0003, 0.0148, 0.0135 and 0.0112 at typ, slow, fast and
-slow_cold. The circuit as it now stands had not finished its start-up runs
-when this was written.
+slow_cold. The circuit as it now stands, in the same ``make test`` run as
+the table above, gave 0.0052 at typ (weighted 0.62471, plain 0.630, 19.7
+CPU minutes) and 0.0111 at slow (0.61373, 0.620). Its fast and slow_cold
+start-up runs had not finished when this was written.
 
 3.6 Offset
 ----------
