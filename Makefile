@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/enacel.toml
 CORNER  ?= typ
 
-.PHONY: all sim bench crossed layout budget gmid pytest signoff test clean
+.PHONY: all sim bench crossed model_sweep plots logic flow layout budget gmid pytest signoff test clean
 
 all: budget sim
 
@@ -27,6 +27,32 @@ crossed:
 	  dac2_timing bias integ2_step integ1 noise --corner $(CROSSED) --out build/crossed
 	$(SIGNOFF) sim benches/crossed.toml offset --corner $(CROSSED) --samples 0 \
 	  --at dcfs=0 --out build/crossed_offset
+
+# model sweep at slow on parameters from the block benches, outside CI
+SWEEP := build/sweep
+model_sweep:
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner slow --out $(SWEEP)
+	$(PYTHON) -m enacel.model logged $(SWEEP)/spec/model_sndr/slow/command.log \
+	  $(SWEEP)/model_sndr_slow.json
+	$(PYTHON) -m enacel.model sweep $(SWEEP)/model_sndr_slow.json doc/model_sweep.rst \
+	  --folder $(SWEEP)/runs
+
+# datasheet plots: OTA1 loop gain, density against dC at typ, model spectrum
+plots:
+	$(PYTHON) -m enacel.plot_loop doc/plots/ota1_loop_gain.png
+	$(SIGNOFF) sim $(CONFIG) modulator --corner typ --at dcfs=-0.5,0,0.5 --samples 0 \
+	  --out build/plots/density
+	$(PYTHON) -m enacel.plot_model density build/plots/density doc/plots/density_typ.png
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner slow --out build/plots/sndr
+	$(PYTHON) -m enacel.plot_model spectrum build/plots/sndr/spec/model_sndr/slow/command.log \
+	  doc/plots/model_spectrum_slow.png
+
+# decimator: reset test and bench around the model in Icarus, then the flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) decimator_reset decimator_bench --corner typ --out build/logic
+
+flow:
+	$(PYTHON) -m enacel.logic flow
 
 # ----------------------------------------------------------------------------
 # drawn OTA1 core

@@ -127,6 +127,10 @@ foreach phase 2 1 0
     set found = 0
     set found_cm = 0
   end
+  if $phase eq 1
+    let vaz = 1e6*(v(sp)-v(sn))
+    set vaz = $&vaz
+  end
 
   * voltage injection
   alter vdp acmag = 0.5
@@ -212,6 +216,7 @@ if $found
   echo pm_deg = $pm
   echo fc_p2_mhz = $fc_p2
   echo fc_p1_mhz = $fc_p1
+  echo vaz_p1_uv = $vaz
 end
 if $found_cm
   echo cm_pm_deg = $cm_pm

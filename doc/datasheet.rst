@@ -21,7 +21,122 @@ latch decides at the end of p1, a bit register gives the previous bit to the
 first DAC, rail-to-rail drivers switch the excitation and the first DAC with
 matched 3 ns edges, and a plate multiplexer drives the second DAC.
 
-2 Blocks
+A real-number SystemVerilog model of the loop (rtl/model/) carries the long
+records, with its parameters taken from block simulations at the same
+corner, and a synthesisable sinc3 decimator by 250 (rtl/sinc3_decimator.sv)
+turns the bitstream into 24-bit words in the 1.2 V hub.
+
+2 Ports
+=======
+
+The top cell ``enacel`` (spice/enacel.sp) has the ports below.
+
+==========  =========  =====================================================
+Port        Direction  Function
+==========  =========  =====================================================
+VDD, VSS    supply     3.3 V (3.0 to 3.6 V) and ground
+CLK         input      2.5 MHz clock, 50 % duty, VDD levels
+RST_N       input      active low, clears both integrators and the bit register
+IREF        input      10 uA reference current into the IP
+EXP, EXN    output     excitation, rail to rail, in antiphase
+SNSP, SNSN  input      sense nodes, held at the OTA1 inputs
+BS          output     bitstream, VDD levels, 1 means the DAC subtracts
+==========  =========  =====================================================
+
+The decimator ``sinc3_decimator`` runs from the bit clock in the hub after
+BS is level-shifted to 1.2 V, and has the ports below.
+
+==========  =========  =====================================================
+Port        Direction  Function
+==========  =========  =====================================================
+clk         input      2.5 MHz bit clock
+rst_n       input      active low, asserted asynchronously, clears every register
+bs          input      bitstream, sampled on the rising edge
+word[23:0]  output     sinc3 sum of the last 750 bits, 0 to 15,625,000
+valid       output     high for one clock with each word, every 250 clocks
+==========  =========  =====================================================
+
+A steady density D reads D x 250^3, so all ones read 15,625,000 and no
+register overflows at either end of the range.
+
+3 Operating conditions
+======================
+
+The IP is specified over the conditions below. The corners of section 5 are
+their extremes.
+
+=============================  ==========================================
+Condition                      Value
+=============================  ==========================================
+Supply VDD                     3.0 to 3.6 V, 3.3 V typical
+Temperature                    -40 to 105 C
+Clock                          2.5 MHz, OSR 250, 5 kHz signal band
+Reference current IREF         10 uA
+Sensor                         four capacitors of 0.67 pF rest value,
+                               1 pF to ground on each sense and excitation
+                               node, full scale dC = +-39 fF
+Density                        D = 0.5 + dC / (4 Cref1), Cref1 = 39.06 fF
+                               (typical kit terms), ratiometric to VDD
+Decimator supply and clock     1.2 V standard cells, 2.5 MHz
+=============================  ==========================================
+
+4 Summary
+=========
+
+The table gives every figure of the specification and of the project's own
+rows with its limit, its worst value over the corners, the corner of that
+value, its source and the run that made it. Runs are named in the notes
+below the table. Extracted means the capacitance-only extraction of the drawn
+OTA1 inside otherwise schematic benches. The noise figure is an estimate
+from .noise and kT/C.
+
+=====================================  =============  ========  =========  =========  ====
+Figure                                 Limit          Worst     Corner     Source     Run
+=====================================  =============  ========  =========  =========  ====
+OTA1 DC gain                           >= 66 dB       78.8 dB   slow       extracted  A
+OTA1 UGF, p2 load                      >= 25 MHz      54.2 MHz  slow       extracted  A
+OTA1 phase margin, every loop          >= 60 deg      63.5 deg  slow       extracted  A
+OTA1 common-mode margin                >= 45 deg      89.1 deg  typ        extracted  A
+OTA1 feed-forward share of UGF         >= 8 %         13.1 %    slow       extracted  A
+OTA1 gain, drawn cell alone            >= 66 dB       78.9 dB   slow       extracted  B
+OTA2 phase margin                      >= 60 deg      64.6 deg  fast       schematic  A
+OTA2 common-mode margin                >= 45 deg      75.5 deg  fast       schematic  A
+Density error, three inputs            <= 0.03        0.0148    slow       extracted  A
+Density error at typ                   <= 0.03        0.0002    typ        extracted  A
+Supply power at typ                    <= 4.5 mW      1.637 mW  typ        extracted  A
+Start-up density error                 <= 0.03        0.0148    slow_cold  extracted  A, C
+Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) %    -0.137 %  typ        extracted  D
+Noise, in band (estimate)              <= 10 aF       6.63 aF   slow       extracted  A
+Model agreement on density             <= 2 % FS      0.001 %   typ        model      E
+SNDR, 0.7 FS sine                      >= 64 (69) dB  70.6 dB   slow       model      F
+SNDR, noise off                        >= 85 dB       97.4 dB   slow       model      F
+Decimator bench failures               0              0         none       Icarus     G
+Decimator words compared               >= 100         232       none       Icarus     G
+Decimator unknown outputs after reset  0              0         none       Icarus     G
+Decimator routing violations           0              0         none       OpenROAD   G
+Decimator setup slack, slow and fast   >= 0 ns        316.5 ns  slow       OpenROAD   G
+Decimator hold slack, slow and fast    >= 0 ns        0.177 ns  fast       OpenROAD   G
+=====================================  =============  ========  =========  =========  ====
+
+Limits in parentheses are the specification's stretch rows. The rows of the
+project's own that guard the design review's faults (retention, step
+overshoot, non-overlap, comparator, driver edges, DAC2 toggles, bias) are in
+section 6.4, each with its worst corner. The runs are the following.
+
+- A: ``make test`` on a clean clone of the commit with the kept-checkpoint
+  reruns (the OTA, modulator and noise benches at all four corners, the
+  start-up bench at typ and slow).
+- B: ``signoff run signoff/ota_rfc.toml``, in run A.
+- C: ``signoff sim signoff/enacel.toml startup --corner fast`` and the same at
+  slow_cold, on the circuit of run A.
+- D: ``signoff sim signoff/enacel.toml offset --corner typ``, 20 samples.
+- E: ``signoff sim signoff/enacel.toml modulator --corner typ --at
+  dcfs=0.5 --samples 0``, the bench that runs the transistors and the model.
+- F: ``signoff sim signoff/enacel.toml model_sndr --corner slow``.
+- G: ``signoff sim signoff/enacel.toml decimator_reset decimator_bench
+  decimator_flow --corner typ``.
+
+5 Blocks
 ========
 
 The table below lists the blocks, one hand-written SPICE subcircuit each.
@@ -43,7 +158,10 @@ bias         IREF mirrors (20 and 10 uA), VCM divider with decoupling    16
 tgate        sg13_hv transmission gate                                   2
 ===========  ==========================================================  ===========
 
-3 Characteristics
+The decimator is 851 generic cells after synthesis, placed at 49 % in a
+220 um square core by the kit's stock OpenROAD flow.
+
+6 Characteristics
 =================
 
 The figures below come from the schematic, with the kit's junction areas and
@@ -52,7 +170,7 @@ cparasitic wire loads, at the four corners of the specification: typ (tt,
 slow_cold (ss, 3.0 V, -40 C, wcs). Each was printed by
 ``signoff sim signoff/enacel.toml BENCH --corner CORNER``.
 
-3.1 First-integrator OTA
+6.1 First-integrator OTA
 ------------------------
 
 The OTA1 figures are read on the drawn and extracted ota_rfc in the integ1
@@ -75,7 +193,7 @@ Without the pair: margin    72.0    66.8    75.2    70.8
 Pair's share of UGF (%)     14.5    13.1    16.6    17.6       >= 8
 ==========================  ======  ======  ======  =========  =======
 
-3.2 Second-integrator OTA
+6.2 Second-integrator OTA
 -------------------------
 
 The OTA2 figures are read in the integ2 network by the ``ota2_ac`` bench.
@@ -89,7 +207,7 @@ Phase margin (deg)     66.4    68.7    64.6    68.4       >= 60
 CM margin (deg)        76.0    76.5    75.5    75.7       >= 45
 =====================  ======  ======  ======  =========  =======
 
-3.3 Noise
+6.3 Noise
 ---------
 
 The in-band capacitance noise is an estimate. ngspice has no periodic noise
@@ -104,12 +222,12 @@ Figure                 typ     slow    fast    slow_cold  Limit
 Noise, estimate (aF)   5.24    6.63    4.21    4.94       <= 10
 =====================  ======  ======  ======  =========  =======
 
-These and the figures of section 3.4 come from ``signoff sim
+These and the figures of section 6.4 come from ``signoff sim
 signoff/enacel.toml noise integ1 bias drivers dac2_timing clockgen
 comparator integ2_step --corner typ,slow,fast,slow_cold``, with the drawn
 OTA1 wherever a bench holds it.
 
-3.4 First integrator, clocks and comparator
+6.4 First integrator, clocks and comparator
 -------------------------------------------
 
 The ``integ1`` bench runs two integ1 copies from the real clockgen in
@@ -147,7 +265,7 @@ with the feed-forward pair, which raises the p1 loop's crossover. The DAC2
 row counts the plate changes around each non-overlap gap over a bit pattern
 with changes and repeats, against two for the drive of the first circuit.
 
-3.5 Whole modulator
+6.5 Whole modulator
 -------------------
 
 The ``modulator`` bench runs the top cell with the bench sensor for 20 + 200
@@ -194,7 +312,7 @@ the table above, gave 0.0052 at typ (weighted 0.62471, plain 0.630, 19.7
 CPU minutes) and 0.0111 at slow (0.61373, 0.620). Its fast and slow_cold
 start-up runs had not finished when this was written.
 
-3.6 Offset
+6.6 Offset
 ----------
 
 The ``offset`` bench runs the front end alone (bench sensor at dC = 0,
@@ -225,7 +343,7 @@ review's repairs: a dC of +2 % of full scale read +1.93 % and dC = 0 read
 signoff/enacel.toml offset --corner typ --samples 0 --at dcfs=0.02``, and
 the same at dcfs=0).
 
-3.7 Layout
+6.7 Layout
 ----------
 
 The OTA1 core (ota_rfc) is drawn by ``layout/ota_rfc.py`` and judged by
@@ -237,12 +355,82 @@ typ, slow, fast and slow_cold, against 66 dB). The cell is 3506 um2.
 doc/plots/ota_rfc_layout.png shows it. Every bench of signoff/enacel.toml
 that holds ota_rfc simulates the extracted netlist.
 
-4 Not yet measured or built
-===========================
+6.8 Real-number model
+---------------------
 
-Everything that is not met, not measured or not built is listed in
-signoff/pending, which CI prints. This covers the real-number model and its
-benches (agreement and SNDR), the sinc3 decimator with its bench, reset test
-and flow, the remaining planted faults (a circuit fault that moves a model
-figure and a logic fault), the run time of the whole-circuit transients, and
-the bias headroom at two crossed corners outside the locked ones.
+The model (rtl/model/, one module a block) runs the loop once a clock in
+Icarus on parameters that block benches measure at the same corner on the
+same netlist: the loop capacitors from their drawn sizes, the gain and UGF
+of both OTAs (OTA1 extracted), the offset that the auto-zero leaves, the
+integ1 retention and the per-cycle charge noise of both phases (design
+notes, section 4.1). The ``modulator`` bench runs these block benches, the
+transistor modulator and the model on the same input and clocks, and prints
+the model's weighted density over the same 200 clocks beside the
+transistors'. The ``model_sndr`` bench runs the block benches at slow and the
+model on a coherent 0.7 full-scale sine of 65536 clocks, with noise on and
+off, and takes the SNDR in 5 kHz with a Hann window.
+
+==========================================  ========  ========  =====
+Figure                                      Value     Limit     Run
+==========================================  ========  ========  =====
+Agreement at typ, +0.5 FS (% FS)            0.001     <= 2      E
+Model density at typ, +0.5 FS               0.62475             E
+SNDR at slow, 0.7 FS (dB)                   70.6      >= 64     F
+SNDR at slow, noise off (dB)                97.4      >= 85     F
+In-band noise of the model's input (aF)     6.79                F
+Peak SNDR at slow (dB)                      71.5                H
+Dynamic range at slow (dB)                  72.3                H
+==========================================  ========  ========  =====
+
+Run H is ``make model_sweep``, whose table of SNDR against amplitude and
+overload case is doc/model_sweep.rst. The model has no OTA output limit, so
+its overload case shows the loop's own range only.
+
+6.9 Decimator
+-------------
+
+The sinc3 decimator's Icarus bench runs the model's bitstream into it and
+compares every word exactly with a sinc3 of the same bits computed in the
+bench, and every settled word with the model's input within 1.28e-4 of
+density. Its reset test asserts reset with unknown history in the pipeline
+and fails on any unknown output after it. ``python3 -m enacel.logic flow``
+runs the kit's stock OpenROAD flow with its slow and fast Liberty corners
+and then OpenSTA at each corner alone on the routed netlist and its
+parasitics, with a 5 % derate.
+
+=======================================  ============  =========  ===
+Figure                                   Value         Limit      Run
+=======================================  ============  =========  ===
+Words compared, failures                 232, 0        >= 100, 0  G
+Unknown outputs after reset              0             0          G
+Routing and antenna violations           0             0          G
+Setup slack, slow and fast Liberty (ns)  316.5, 318.6  >= 0       G
+Hold slack, slow and fast Liberty (ns)   0.417, 0.177  >= 0       G
+=======================================  ============  =========  ===
+
+7 Plots
+=======
+
+Each plot below is made by a committed generator (``make plots``).
+
+==================================  =========================================
+Plot                                Content and generator
+==================================  =========================================
+doc/plots/ota1_loop_gain.png        OTA1 loop gain in p2 and p1, extracted,
+                                    typ (``enacel.plot_loop``)
+doc/plots/density_typ.png           density against dC at typ, transistors
+                                    and model (``enacel.plot_model density``)
+doc/plots/model_spectrum_slow.png   model output spectrum at slow, 0.7 FS
+                                    (``enacel.plot_model spectrum``)
+doc/plots/ota_rfc_layout.png        the drawn OTA1 core (``layout/ota_rfc.py``)
+doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
+==================================  =========================================
+
+8 Not met
+=========
+
+signoff/pending, which CI prints, lists what is not met. Two items stand
+there. A 223-clock whole-circuit run takes 36 to 46 CPU minutes against the
+aim of 10, so CI runs far over its 30-minute aim, and the bias mirror
+headroom falls to 0.042 and 0.052 V at two crossed corners outside the
+locked ones (design notes, sections 2.8 and 2.9).

@@ -356,8 +356,24 @@ fast       -0.5        0-3, 42-43, 127-128, 167-168, 189-190, 221-222 at    45.5
 fast       0           136-137, 153-154, 195-196, 211-212 at 1 ns           40.5
 =========  ==========  ===================================================  ========
 
-The other runs of that test had not finished when these notes were
-written.
+The start-up runs of the same circuit, at +0.5 of full scale with 100
+counted clocks, needed these spans (``signoff sim signoff/enacel.toml
+startup --corner CORNER`` for fast and slow_cold, run alone; typ and slow
+from the clean-clone test above).
+
+=========  ===================================================  ============
+Corner     Spans and rung used                                  CPU min
+=========  ===================================================  ============
+typ        not recorded                                         19.7
+slow       not recorded                                         not recorded
+fast       0-13 (the first segment, rerun whole) at 0.5 ns;     25.2
+           29-30 and 62-63 at 1 ns; 97-98 at 0.5 ns
+slow_cold  15-16, 40-41, 42-43, 65-66 and 91-92 at 1 ns         22.6
+=========  ===================================================  ============
+
+The runs at slow_cold and fast of the density benches in that test finished
+inside the CI run of the same code, which passed (section 2.8), but their
+rung spans were not printed where they could be read back.
 
 2.7 Short benches in segments
 -----------------------------
@@ -416,10 +432,13 @@ settling clocks instead of 200. The start-up row judges whether the
 modulator starts from a dead supply; the density rows at every corner keep
 their 200 counted clocks.
 
-The CI time stays far above the 30 minutes that CI aims at, because a
-223-clock run costs four to six times the 10 CPU minutes aimed at, and 16 of
-them run two deep on 8 cores. A faster circuit at the switching edges is
-the remaining lever (section 2.5).
+With those two changes the CI run of that code (the landing after the
+drawn OTA) passed in 4916 s, 81.9 minutes, as CI reported it.
+The CI time stays far above the 30 minutes that CI aims at and above 60
+minutes, because a 223-clock run costs four to six times the 10 CPU minutes
+aimed at, and 16 of them run two deep on 8 cores. A faster circuit at the
+switching edges is the remaining lever (section 2.5). The model's block
+runs add about 1.7 CPU minutes to each modulator run.
 
 2.9 Crossed corners
 -------------------
@@ -487,3 +506,85 @@ at typ (segment 5 of the dcfs = 0 run, run again alone with ``ngspice -b``,
 one thread, two runs side by side) took 99.4 s of CPU with the extracted OTA
 and 86.6 s with the schematic OTA in its place, with 4264 and 4274 accepted
 points.
+
+4 Model and decimator
+=====================
+
+4.1 Real-number model
+---------------------
+
+The model (rtl/model/) runs the loop once a clock in Icarus. In p2 of cycle
+n the first integrator takes
+x1[n] = r1 x1[n-1] + g1 (Vexc / Cint1) (dC - 2 Cref1 v[n-1])
++ (Cx / Cint1) vos1 + q[n] / Cint1, and in the following p1 the second takes
+x2[n] = r2 x2[n-1] + g2 ((Cs2 / Ci2) x1[n] - (2 Cref2 Vexc / Ci2) v[n]),
+before the comparator gives v[n+1] = sgn(x2[n]). The charge-transfer factor
+g1 is 1 / (1 + 1 / (A1 beta1)) times 1 - exp(-2 pi UGF1 beta1 t), with
+beta1 = Cint1 / (Cint1 + Cx), and r2 and g2 follow from the OTA2 gain and
+UGF in the same way. q[n] is a seeded Gaussian draw of the whole per-cycle
+charge noise.
+
+The modulator and model_sndr benches take every parameter from block runs
+at the corner of the bench, on its own netlist (``enacel.characterise``),
+as the table shows.
+
+=======================  ==================================================
+Parameter                Block run
+=======================  ==================================================
+Cref1, Cint1, Cs2,       ``benches/caps.sp``: a 1 V ramp across a copy of
+Cref2, Ci2               each cap_cmim at its drawn size, read from integ1
+                         and integ2
+A1, UGF1, vos1           ``benches/ota1_ac.sp`` on the extracted OTA1: gain
+                         and UGF with the p2 load, and the input difference
+                         held in the auto-zero configuration over the gain
+A2, UGF2                 ``benches/ota2_ac.sp``
+r1                       ``benches/integ1.sp`` in segments, x1 held for 6
+                         clocks
+q                        ``benches/noise.sp``: the noise of both phases
+                         referred to charge
+Cx, Cin2, t, vos_comp    design values (sense node 2.48 pF, OTA2 input
+                         50 fF, 190 ns of p2, an ideal comparator)
+=======================  ==================================================
+
+The comparator of the model has no offset, because the nominal runs carry
+no mismatch and any comparator offset is divided by the gain of both
+integrators in band.
+
+Cause: with a rectangular window the model's SNDR on a coherent sine moved
+between 53 and 70 dB from seed to seed with noise on, because the shaped
+noise above the band is not periodic in the record and leaks into it.
+Fix: the SNDR is taken with a Hann window and the sine's power summed over
+its five bins (``enacel.model.sndr``).
+
+Cause: the first model bench took the capacitors from their design values,
+so that a slip in a drawn size would not reach the model.
+Fix: the capacitors are read from the levels and measured at the corner.
+The drawn sizes give b2/a1 = 1.989 against the plan's 2.0, which moves
+nothing measurable.
+
+4.2 Decimator
+-------------
+
+The sinc3 decimator (rtl/sinc3_decimator.sv) has three 24-bit integrators at
+the bit rate, a count to 250, and three combs at the word rate. The
+integrators wrap and the combs undo the wrap, so 24 bits hold the gain of
+250^3 exactly. Its Icarus bench runs the model's bitstream into it and
+compares every word exactly with a sinc3 of the same bits built in the bench
+by convolving three boxcars, and every settled word with the sinc3-weighted
+model input, within 1.28e-4 of density (the second-order modulator's error
+bound of 4 e / 250^2 with e at most 2). The bench runs the model on its
+design values with retention 1 and no noise, because leak and noise would
+each move a word by more than the decimator's own error.
+
+Cause: the first floorplan (160 um core) placed at 93 %, detailed routing
+started from 463 violations and the flow took 9.7 minutes.
+Fix: a 220 um core at 49 %, which routes clean in 7.1 minutes on 2 cores.
+
+Cause: STA reported 15 drivers without parasitics. They are the clock
+tree's dummy loads, whose outputs float.
+Fix: the flow runner accepts exactly those cells unannotated and refuses any
+other.
+
+Cause: the flow's antenna log is empty when the design is clean, so a clean
+design could not be told from a report that was never written.
+Fix: the runner checks antennas itself on the final database.

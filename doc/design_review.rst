@@ -11,7 +11,8 @@ the plan, and the plan was changed to remove it. No limit was eased. The
 second group (S) was found by a later reading of the plan and was checked
 against the first-cut transistors. The third group (L) came from a reading of
 the first transistor circuit, with short simulations of the loop and the OTA.
-The last group (D) was found by the design team in its own circuit.
+The group D was found by the design team in its own circuit, and the last
+group (M) in the model, its benches and the decimator's sequences.
 
 The table gives each failing case, its severity, the fix, and the test or run
 that covers it.
@@ -167,3 +168,35 @@ that covers it.
        edge (design notes, section 1.4).
      - ``dac2_timing`` bench rows ``dac2_toggles`` and ``dac2_levels`` at
        every corner
+   * - M1
+     - The model's SNDR on a coherent sine with a rectangular window moved
+       between 53 and 70 dB from seed to seed with noise on, because the
+       shaped noise above the band is not periodic in the record and leaks
+       into the band.
+     - serious
+     - The SNDR is taken with a Hann window, the sine's power summed over
+       its five bins.
+     - ``model_sndr`` rows ``sndr`` and ``sndr_noiseless`` at slow; pytest
+       ``tests/test_model.py``
+   * - M2
+     - The model's capacitors were design values, so a slip in a drawn size
+       would leave the model's figures untouched.
+     - serious
+     - The model bench reads each loop capacitor's drawn size from integ1
+       and integ2 and measures a copy of it at the corner.
+     - planted fault ``tests/faults/integ1_cint1_decimal.patch``, caught by
+       the ``sndr`` row
+   * - M3
+     - The model has no OTA output limit, so an input of 1.2 of full scale
+       does not overload it the way it would overload the transistors.
+     - minor
+     - None. The sweep says so, and the transistor benches keep the inputs
+       within full scale.
+     - ``make model_sweep`` (doc/model_sweep.rst)
+   * - M4
+     - After reset was released, the decimator's reset test saw the bit
+       input unknown for one clock, so an unknown could enter the integrators.
+     - minor
+     - The test drives a known bit from the moment reset is asserted, and
+       every decimator register is cleared asynchronously.
+     - ``decimator_reset`` row ``logic_reset``

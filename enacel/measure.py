@@ -101,6 +101,17 @@ def density_error(bits, ideal):
     return max(abs(density_plain(bits) - ideal), abs(density_weighted(bits) - ideal))
 
 
+def agreement_pct_fs(model, transistors, cref1, full_scale=kit.FULL_SCALE):
+    """Density difference of model and transistors as sensor dC, in % of
+    full scale. A density step dD reads as dC = 4 Cref1 dD."""
+    if cref1 <= 0:
+        raise MeasurementError("Cref1 must be positive")
+    for density in (model, transistors):
+        if not 0 <= density <= 1:
+            raise MeasurementError(f"density {density} lies outside 0 to 1")
+    return 100 * 4 * cref1 * abs(model - transistors) / full_scale
+
+
 def offset_pct_fs(step, cint1, vexc, full_scale=kit.FULL_SCALE):
     """Residual x1 step a cycle referred to sensor dC, in % of full scale.
 

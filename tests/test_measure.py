@@ -223,3 +223,25 @@ def test_noise_referral_rejects_a_bad_supply():
 def test_kit_capacitors():
     assert kit.cmim(5.05, 5.05) == pytest.approx(39.06e-15, rel=1e-3)
     assert kit.cmim(5.05, 5.05, "slow") > kit.cmim(5.05, 5.05) > kit.cmim(5.05, 5.05, "fast")
+
+
+# ----------------------------------------------------------------------------
+# model agreement
+# ----------------------------------------------------------------------------
+def test_agreement_known_answer():
+    # 0.005 of density at Cref1 = 39 fF is 0.78 fF, 2 % of 39 fF
+    assert measure.agreement_pct_fs(0.630, 0.625, 39e-15) == pytest.approx(2.0)
+
+
+def test_agreement_is_symmetric_and_scales():
+    one = measure.agreement_pct_fs(0.40, 0.41, 39e-15)
+    assert measure.agreement_pct_fs(0.41, 0.40, 39e-15) == pytest.approx(one)
+    assert measure.agreement_pct_fs(0.40, 0.42, 39e-15) == pytest.approx(2 * one)
+    assert measure.agreement_pct_fs(0.40, 0.41, 78e-15) == pytest.approx(2 * one)
+
+
+def test_agreement_rejects_bad_inputs():
+    with pytest.raises(measure.MeasurementError):
+        measure.agreement_pct_fs(1.2, 0.5, 39e-15)
+    with pytest.raises(measure.MeasurementError):
+        measure.agreement_pct_fs(0.5, 0.5, 0)

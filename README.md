@@ -96,16 +96,29 @@ Other targets: `make layout` draws the OTA1 core into build/layout/,
 `make budget` prints the error budget, `make gmid` rebuilds the gm/ID tables
 in doc/gmid/ and their plot, `make bench BENCH=ota1_ac CORNER=slow` runs one
 bench at one corner, and `make crossed` runs every block's short bench at
-six crossed corners outside CI (benches/crossed.toml).
+six crossed corners outside CI (benches/crossed.toml). `make logic` runs the
+decimator's reset test and bench in Icarus, and `make flow` takes the
+decimator through the kit's stock OpenROAD flow into build/flow/.
+`make model_sweep` runs the model at slow on parameters from the block
+benches (SNDR against amplitude, dynamic range, overload) and writes
+doc/model_sweep.rst, and `make plots` remakes the datasheet plots in
+doc/plots/ from fresh runs.
+
+The logic and the model need Icarus Verilog 13 (`iverilog`, `vvp`), Yosys
+with its built-in slang front end, OpenROAD with OpenSTA, and the
+OpenROAD flow scripts under `$FLOW_HOME`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file |
+| rtl/ | sinc3 decimator; rtl/model/ the real-number model, one module a file |
+| tb/ | Icarus benches of the model and the decimator |
+| flow/ | OpenROAD flow configuration and STA script of the decimator |
 | layout/ | gdstk script of the drawn OTA1 core |
 | benches/ | ngspice testbenches, fixtures of the segmented runs and the bench sensor |
-| enacel/ | Python: budget, gm/ID tables, measurement code, checkpointed runs, the pair-removed OTA run and bench post scripts |
+| enacel/ | Python: budget, gm/ID tables, measurement code, checkpointed runs, the pair-removed OTA run, the model's block runs and benches, the decimator runner, plots |
 | signoff/ | sign-off configuration, the locked limits, pending items |
 | tests/ | pytest cases and planted faults |
 | doc/ | datasheet, design review, design notes, gm/ID tables and plots |
