@@ -85,56 +85,48 @@ Decimator supply and clock     1.2 V standard cells, 2.5 MHz
 
 The table gives every figure of the specification and of the project's own
 rows with its limit, its worst value over the corners, the corner of that
-value, its source and the run that made it. Runs are named in the notes
-below the table. Extracted means the capacitance-only extraction of the drawn
-OTA1 inside otherwise schematic benches. The noise figure is an estimate
-from .noise and kT/C.
+value (for the decimator, the Liberty corner), its source and the run that
+made it. Extracted means the capacitance-only extraction of the drawn OTA1
+inside otherwise schematic benches. The noise figure is an estimate from
+.noise and kT/C.
 
-=====================================  =============  ========  =========  =========  ====
-Figure                                 Limit          Worst     Corner     Source     Run
-=====================================  =============  ========  =========  =========  ====
-OTA1 DC gain                           >= 66 dB       78.8 dB   slow       extracted  A
-OTA1 UGF, p2 load                      >= 25 MHz      54.2 MHz  slow       extracted  A
-OTA1 phase margin, every loop          >= 60 deg      63.5 deg  slow       extracted  A
-OTA1 common-mode margin                >= 45 deg      89.1 deg  typ        extracted  A
-OTA1 feed-forward share of UGF         >= 8 %         13.1 %    slow       extracted  A
-OTA1 gain, drawn cell alone            >= 66 dB       78.9 dB   slow       extracted  B
-OTA2 phase margin                      >= 60 deg      64.6 deg  fast       schematic  A
-OTA2 common-mode margin                >= 45 deg      75.5 deg  fast       schematic  A
-Density error, three inputs            <= 0.03        0.0148    slow       extracted  A
-Density error at typ                   <= 0.03        0.0002    typ        extracted  A
-Supply power at typ                    <= 4.5 mW      1.637 mW  typ        extracted  A
-Start-up density error                 <= 0.03        0.0148    slow_cold  extracted  A, C
-Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) %    -0.137 %  typ        extracted  D
-Noise, in band (estimate)              <= 10 aF       6.63 aF   slow       extracted  A
-Model agreement on density             <= 2 % FS      0.001 %   typ        model      E
-SNDR, 0.7 FS sine                      >= 64 (69) dB  70.6 dB   slow       model      F
-SNDR, noise off                        >= 85 dB       97.4 dB   slow       model      F
-Decimator bench failures               0              0         none       Icarus     G
-Decimator words compared               >= 100         232       none       Icarus     G
-Decimator unknown outputs after reset  0              0         none       Icarus     G
-Decimator routing violations           0              0         none       OpenROAD   G
-Decimator setup slack, slow and fast   >= 0 ns        316.5 ns  slow       OpenROAD   G
-Decimator hold slack, slow and fast    >= 0 ns        0.177 ns  fast       OpenROAD   G
-=====================================  =============  ========  =========  =========  ====
+=====================================  ==============  ========  =========  =========
+Figure                                 Limit           Worst     Corner     Source
+=====================================  ==============  ========  =========  =========
+OTA1 DC gain                           >= 66 dB        78.8 dB   slow       extracted
+OTA1 UGF, p2 load                      >= 25 MHz       54.2 MHz  slow       extracted
+OTA1 phase margin, every loop          >= 60 deg       63.5 deg  slow       extracted
+OTA1 common-mode margin                >= 45 deg       89.1 deg  fast       extracted
+OTA1 feed-forward share of UGF         >= 8 %          13.1 %    slow       extracted
+OTA1 gain, drawn cell alone            >= 66 dB        78.9 dB   slow       extracted
+OTA2 phase margin                      >= 60 deg       64.6 deg  fast       schematic
+OTA2 common-mode margin                >= 45 deg       75.5 deg  fast       schematic
+Density error, three inputs            <= 0.03         0.0148    slow       extracted
+Density error at typ                   <= 0.03         0.0002    typ        extracted
+Supply power at typ                    <= 4.5 mW       1.637 mW  typ        extracted
+Start-up density error                 <= 0.03         0.0148    slow_cold  extracted
+Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.137 %  typ        extracted
+Noise in band (estimate)               <= 10 aF        6.63 aF   slow       extracted
+Model agreement on density             <= 2 % FS       0.044 %   slow       model
+SNDR, 0.7 FS sine                      >= 64 (69) dB   70.6 dB   slow       model
+SNDR, noise off                        >= 85 dB        97.4 dB   slow       model
+Decimator bench failures               0               0         none       Icarus
+Decimator words compared               >= 100          232       none       Icarus
+Decimator unknown outputs after reset  0               0         none       Icarus
+Decimator routing violations           0               0         none       OpenROAD
+Decimator setup slack, slow and fast   >= 0 ns         316.5 ns  slow       OpenSTA
+Decimator hold slack, slow and fast    >= 0 ns         0.177 ns  fast       OpenSTA
+=====================================  ==============  ========  =========  =========
 
-Limits in parentheses are the specification's stretch rows. The rows of the
-project's own that guard the design review's faults (retention, step
-overshoot, non-overlap, comparator, driver edges, DAC2 toggles, bias) are in
-section 6.4, each with its worst corner. The runs are the following.
-
-- A: ``make test`` on a clean clone of the commit with the kept-checkpoint
-  reruns (the OTA, modulator and noise benches at all four corners, the
-  start-up bench at typ and slow).
-- B: ``signoff run signoff/ota_rfc.toml``, in run A.
-- C: ``signoff sim signoff/enacel.toml startup --corner fast`` and the same at
-  slow_cold, on the circuit of run A.
-- D: ``signoff sim signoff/enacel.toml offset --corner typ``, 20 samples.
-- E: ``signoff sim signoff/enacel.toml modulator --corner typ --at
-  dcfs=0.5 --samples 0``, the bench that runs the transistors and the model.
-- F: ``signoff sim signoff/enacel.toml model_sndr --corner slow``.
-- G: ``signoff sim signoff/enacel.toml decimator_reset decimator_bench
-  decimator_flow --corner typ``.
+Limits in parentheses are the specification's stretch rows. Every figure of
+the table comes from one run of the project's CI, ``.ci/run`` on a clean
+clone of the commit that brought the model and the decimator, which ran
+``make test``: pytest, ``signoff run signoff/ota_rfc.toml`` (the drawn cell
+alone) and ``signoff run signoff/enacel.toml``, both ending SIGNOFF PASS.
+The rows of the project's own that guard the design review's faults
+(retention, step overshoot, non-overlap, comparator, driver edges, DAC2
+toggles, bias) are in section 6.4, each with its worst corner, from the same
+run.
 
 5 Blocks
 ========
@@ -165,10 +157,11 @@ The decimator is 851 generic cells after synthesis, placed at 49 % in a
 =================
 
 The figures below come from the schematic, with the kit's junction areas and
-cparasitic wire loads, at the four corners of the specification: typ (tt,
-3.3 V, 27 C), slow (ss, 3.0 V, 105 C, wcs), fast (ff, 3.6 V, -40 C, bcs) and
-slow_cold (ss, 3.0 V, -40 C, wcs). Each was printed by
-``signoff sim signoff/enacel.toml BENCH --corner CORNER``.
+cparasitic wire loads and the drawn OTA1 extracted, at the four corners of
+the specification: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 105 C, wcs),
+fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs). The CI
+run of section 4 printed every one of them again, with the same values;
+sections 6.1 to 6.4 name the ``signoff sim`` runs that first gave them.
 
 6.1 First-integrator OTA
 ------------------------
@@ -271,46 +264,55 @@ with changes and repeats, against two for the drive of the first circuit.
 The ``modulator`` bench runs the top cell with the bench sensor for 20 + 200
 clocks after reset, in checkpointed segments of 10 clocks, and prints the
 triangular weighted and plain densities, the density error (the larger of
-the two errors), the supply power over the 200 counted clocks and the corner's
-Cref1. The capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1),
-with Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
-0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The figures
-come from ``make test`` (``signoff run signoff/enacel.toml``) on a clean
-clone of the commit that brought the kept-checkpoint reruns, with the drawn
-OTA1.
+the two errors) and the supply power over the 200 counted clocks. The
+capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1), with
+Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
+0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The same bench
+runs the block benches for the model's parameters and the model on the same
+input and clocks, and prints the model's weighted density and its agreement
+with the transistors in % of full scale. The figures come from the CI run of
+section 4.
 
-=========  =====  ========  =======  ======  =======  ======  =======
-Corner     dcfs   Weighted  Plain    Error   Power    Cref1   CPU
-                                             (mW)     (fF)    (min)
-=========  =====  ========  =======  ======  =======  ======  =======
-typ        -0.5   0.37535   0.375    0.0002  1.636    39.06   39.6
-typ        0      0.50000   0.500    0.0000  1.635    39.06   37.7
-typ        +0.5   0.62475   0.625    0.0002  1.637    39.06   38.4
-slow       -0.5   0.38653   0.390    0.0148  1.492    42.90   36.0
-slow       0      0.50000   0.500    0.0000  1.490    42.90   35.9
-slow       +0.5   0.61356   0.615    0.0112  1.492    42.90   35.8
-fast       -0.5   0.36178   0.365    0.0134  1.779    35.23   45.5
-fast       0      0.50000   0.500    0.0000  1.778    35.23   40.5
-fast       +0.5   0.63832   0.635    0.0135  1.779    35.23   38.1
-slow_cold  -0.5   0.38644   0.385    0.0112  1.372    42.88   40.5
-slow_cold  0      0.50000   0.500    0.0000  1.370    42.88   37.9
-slow_cold  +0.5   0.61356   0.615    0.0112  1.372    42.88   38.2
-=========  =====  ========  =======  ======  =======  ======  =======
+=========  =====  ========  ======  =======  ========  =========  =====
+Corner     dcfs   Weighted  Error   Power    Model     Agreement  CPU
+                                    (mW)               (% FS)     (min)
+=========  =====  ========  ======  =======  ========  =========  =====
+typ        -0.5   0.37535   0.0002  1.636    0.37525   0.041      43.1
+typ        0      0.50000   0.0000  1.635    0.49990   0.040      40.2
+typ        +0.5   0.62475   0.0002  1.637    0.62475   0.001      41.4
+slow       -0.5   0.38653   0.0148  1.492    0.38653   0.002      38.5
+slow       0      0.50000   0.0000  1.490    0.49990   0.044      38.6
+slow       +0.5   0.61356   0.0112  1.492    0.61356   0.002      38.7
+fast       -0.5   0.36178   0.0134  1.779    0.36178   0.001      49.3
+fast       0      0.50000   0.0000  1.778    0.50000   0.000      43.2
+fast       +0.5   0.63832   0.0135  1.779    0.63842   0.035      38.3
+slow_cold  -0.5   0.38644   0.0112  1.372    0.38644   0.002      39.6
+slow_cold  0      0.50000   0.0000  1.370    0.50000   0.000      37.8
+slow_cold  +0.5   0.61356   0.0112  1.372    0.61356   0.002      37.1
+=========  =====  ========  ======  =======  ========  =========  =====
 
-The density error limit is 0.03 at every corner and the power limit 4.5 mW
-at typ. The offsets at slow, fast and slow_cold are the cap_cmim corner term
-of Cref1 against the fixed bench sensor (0.011 at slow and 0.014 at fast in
-the plan's budget), and the plain mean adds up to 0.004 to it.
+The density error limit is 0.03 at every corner, the power limit 4.5 mW at
+typ and the agreement limit 2 % of full scale. The offsets at slow, fast and
+slow_cold are the cap_cmim corner term of Cref1 against the fixed bench
+sensor (0.011 at slow and 0.014 at fast in the plan's budget), which the
+model follows because it measures the capacitors at the corner. The CPU
+column is the transistor run alone. doc/plots/density_typ.png shows the
+densities at typ against dC, with the model over -0.9 to +0.9 of full scale.
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
 from an operating point solved at VDD = 0, releases reset at 11.75 clocks
-and counts 100 clocks from clock 32, at +0.5 of full scale. On the first
-circuit, before the review's repairs and with 200 counted clocks, it gave
-errors of 0.0003, 0.0148, 0.0135 and 0.0112 at typ, slow, fast and
-slow_cold. The circuit as it now stands, in the same ``make test`` run as
-the table above, gave 0.0052 at typ (weighted 0.62471, plain 0.630, 19.7
-CPU minutes) and 0.0111 at slow (0.61373, 0.620). Its fast and slow_cold
-start-up runs had not finished when this was written.
+and counts 100 clocks from clock 32, at +0.5 of full scale. In the same run
+it gave the errors below, against the limit of 0.03.
+
+=========  ========  =======  ======
+Corner     Weighted  Error    CPU
+                              (min)
+=========  ========  =======  ======
+typ        0.62471   0.0052   18.2
+slow       0.61373   0.0111   17.4
+fast       0.63804   0.0132   24.4
+slow_cold  0.61373   0.0148   22.0
+=========  ========  =======  ======
 
 6.6 Offset
 ----------
@@ -370,21 +372,23 @@ transistors'. The ``model_sndr`` bench runs the block benches at slow and the
 model on a coherent 0.7 full-scale sine of 65536 clocks, with noise on and
 off, and takes the SNDR in 5 kHz with a Hann window.
 
-==========================================  ========  ========  =====
-Figure                                      Value     Limit     Run
-==========================================  ========  ========  =====
-Agreement at typ, +0.5 FS (% FS)            0.001     <= 2      E
-Model density at typ, +0.5 FS               0.62475             E
-SNDR at slow, 0.7 FS (dB)                   70.6      >= 64     F
-SNDR at slow, noise off (dB)                97.4      >= 85     F
-In-band noise of the model's input (aF)     6.79                F
-Peak SNDR at slow (dB)                      71.5                H
-Dynamic range at slow (dB)                  72.3                H
-==========================================  ========  ========  =====
+============================================  ========  ========  =====
+Figure                                        Value     Limit     Run
+============================================  ========  ========  =====
+Agreement, worst of 12 runs (% FS, slow, 0)   0.044     <= 2      A
+SNDR at slow, 0.7 FS (dB)                     70.6      >= 64     A
+SNDR at slow, noise off (dB)                  97.4      >= 85     A
+In-band noise of the model's input (aF)       6.79                A
+Peak SNDR at slow (dB)                        71.5                H
+Dynamic range at slow (dB)                    72.3                H
+============================================  ========  ========  =====
 
-Run H is ``make model_sweep``, whose table of SNDR against amplitude and
-overload case is doc/model_sweep.rst. The model has no OTA output limit, so
-its overload case shows the loop's own range only.
+Run A is the CI run of section 4, and run H is ``make model_sweep``, whose
+table of SNDR against amplitude and overload case is doc/model_sweep.rst.
+The model has no OTA output limit, so its overload case shows the loop's
+own range only. The model's spectrum at slow is doc/plots/model_spectrum_slow.png.
+SNDR on the model varies by about 2 dB with the noise seed (71.8 to 73.8 dB
+over three seeds on design values at slow); the rows use seed 1.
 
 6.9 Decimator
 -------------
@@ -401,11 +405,11 @@ parasitics, with a 5 % derate.
 =======================================  ============  =========  ===
 Figure                                   Value         Limit      Run
 =======================================  ============  =========  ===
-Words compared, failures                 232, 0        >= 100, 0  G
-Unknown outputs after reset              0             0          G
-Routing and antenna violations           0             0          G
-Setup slack, slow and fast Liberty (ns)  316.5, 318.6  >= 0       G
-Hold slack, slow and fast Liberty (ns)   0.417, 0.177  >= 0       G
+Words compared, failures                 232, 0        >= 100, 0  A
+Unknown outputs after reset              0             0          A
+Routing and antenna violations           0             0          A
+Setup slack, slow and fast Liberty (ns)  316.5, 318.6  >= 0       A
+Hold slack, slow and fast Liberty (ns)   0.417, 0.177  >= 0       A
 =======================================  ============  =========  ===
 
 7 Plots
@@ -430,7 +434,7 @@ doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
 =========
 
 signoff/pending, which CI prints, lists what is not met. Two items stand
-there. A 223-clock whole-circuit run takes 36 to 46 CPU minutes against the
+there. A 223-clock whole-circuit run takes 37 to 49 CPU minutes against the
 aim of 10, so CI runs far over its 30-minute aim, and the bias mirror
 headroom falls to 0.042 and 0.052 V at two crossed corners outside the
 locked ones (design notes, sections 2.8 and 2.9).

@@ -337,43 +337,42 @@ The fast corner needs the smallest steps, and three of its runs reached
 after those runs, so that a segment has one more chance before the run
 fails. It has not been needed yet.
 
-With the drawn OTA and the kept-checkpoint reruns, the runs of ``make test``
-on a clean clone needed these spans on a smaller step (clock spans, every
-other span on 2 ns); the slow corner needed none.
+With the drawn OTA and the kept-checkpoint reruns, the runs of a whole
+``.ci/run`` on a clean clone (the commit that brought the model, empty HOME,
+CI=true) needed these spans on a smaller step (clock spans, every other span
+on 2 ns). The runs are deterministic: the typ runs of an earlier clean-clone
+test of the same circuit needed the same spans.
 
 =========  ==========  ===================================================  ========
-Corner     dcfs        Spans and rung used                                  CPU min
+Corner     Run         Spans and rung used                                  CPU min
 =========  ==========  ===================================================  ========
-typ        -0.5        38-39, 76-77, 135-136, 138-139, 183-184, 190-191     39.6
+typ        dcfs -0.5   38-39, 76-77, 135-136, 138-139, 183-184, 190-191     43.1
                        at 1 ns
-typ        0           65-66 at 1 ns                                        37.7
-typ        +0.5        72-73, 155-156 at 1 ns                               38.4
-slow       all three   none                                                 35.8 to
-                                                                            36.0
-fast       -0.5        0-3, 42-43, 127-128, 167-168, 189-190, 221-222 at    45.5
+typ        dcfs 0      65-66 at 1 ns                                        40.2
+typ        dcfs +0.5   72-73, 155-156 at 1 ns                               41.4
+typ        startup     61-62 at 1 ns                                        18.2
+slow       all three   none                                                 38.5 to
+                                                                            38.7
+slow       startup     none                                                 17.4
+fast       dcfs -0.5   0-3, 42-43, 127-128, 167-168, 189-190, 221-222 at    49.3
                        1 ns; 11-12, 39-40, 47-48, 80-81, 94-95, 174-175,
                        188-189 at 0.5 ns
-fast       0           136-137, 153-154, 195-196, 211-212 at 1 ns           40.5
+fast       dcfs 0      136-137, 153-154, 195-196, 211-212 at 1 ns           43.2
+fast       dcfs +0.5   19-20, 155-156, 160-161, 218-219 at 1 ns; 147-148    38.3
+                       at 0.5 ns
+fast       startup     29-30, 62-63 at 1 ns; 0-13 (the first segment,       24.4
+                       rerun whole) and 97-98 at 0.5 ns
+slow_cold  dcfs -0.5   11-12, 14-15, 16-17, 39-40, 42-43, 75-76, 135-136,   39.6
+                       136-137, 187-188 at 1 ns
+slow_cold  dcfs 0      67-68, 135-136 at 1 ns                               37.8
+slow_cold  dcfs +0.5   81-82, 112-113, 134-135 at 1 ns                      37.1
+slow_cold  startup     15-16, 40-41, 42-43, 65-66, 91-92 at 1 ns            22.0
 =========  ==========  ===================================================  ========
 
-The start-up runs of the same circuit, at +0.5 of full scale with 100
-counted clocks, needed these spans (``signoff sim signoff/enacel.toml
-startup --corner CORNER`` for fast and slow_cold, run alone; typ and slow
-from the clean-clone test above).
-
-=========  ===================================================  ============
-Corner     Spans and rung used                                  CPU min
-=========  ===================================================  ============
-typ        not recorded                                         19.7
-slow       not recorded                                         not recorded
-fast       0-13 (the first segment, rerun whole) at 0.5 ns;     25.2
-           29-30 and 62-63 at 1 ns; 97-98 at 0.5 ns
-slow_cold  15-16, 40-41, 42-43, 65-66 and 91-92 at 1 ns         22.6
-=========  ===================================================  ============
-
-The runs at slow_cold and fast of the density benches in that test finished
-inside the CI run of the same code, which passed (section 2.8), but their
-rung spans were not printed where they could be read back.
+No span needed more than the third rung (0.5 ns). The integ1 retention run
+that the modulator bench makes for the model needed 1 ns for its first
+segment at fast, and the CPU column leaves out those block runs (1.5 to
+2.3 CPU minutes a run).
 
 2.7 Short benches in segments
 -----------------------------
@@ -437,8 +436,14 @@ drawn OTA) passed in 4916 s, 81.9 minutes, as CI reported it.
 The CI time stays far above the 30 minutes that CI aims at and above 60
 minutes, because a 223-clock run costs four to six times the 10 CPU minutes
 aimed at, and 16 of them run two deep on 8 cores. A faster circuit at the
-switching edges is the remaining lever (section 2.5). The model's block
-runs add about 1.7 CPU minutes to each modulator run.
+switching edges is the remaining lever (section 2.5).
+
+The model's block runs add 1.5 to 2.3 CPU minutes to each modulator run, and
+the decimator's flow about 7 minutes on two cores. A whole ``.ci/run`` of the
+commit that brought them, on a clean clone with an empty HOME and CI=true,
+took 95.9 minutes (722 CPU minutes) and ended SIGNOFF PASS for both
+configurations, with the spec group of signoff/enacel.toml taking 5600 s.
+That leaves about 24 minutes of the 120 that a CI run may take.
 
 2.9 Crossed corners
 -------------------

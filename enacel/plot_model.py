@@ -67,19 +67,32 @@ def density_plot(folder, out, work):
     sweep = [measure.density_weighted(model.simulate(params, SWEEP_CLOCKS, work, dcfs=level)[20:])
              for level in SWEEP]
 
-    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
-    axis.plot(SWEEP, [measure.ideal_density(level) for level in SWEEP], color="0.6", lw=1,
-              label="capacitor-ratio ideal (typical Cref1)")
+    ideal = np.array([measure.ideal_density(level) for level in SWEEP])
+    levels = np.array([p[0] for p in points])
+    ideal_points = np.array([measure.ideal_density(level) for level in levels])
+
+    figure, (axis, error) = plt.subplots(2, 1, figsize=(8, 6), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": (3, 2)})
+    axis.plot(SWEEP, ideal, color="0.6", lw=1, label="capacitor-ratio ideal (typical Cref1)")
     axis.plot(SWEEP, sweep, color="tab:blue", lw=1.5, label="model, 2000 clocks")
-    axis.plot([p[0] for p in points], [p[1] for p in points], "o", color="tab:red", ms=7,
+    axis.plot(levels, [p[1] for p in points], "o", color="tab:red", ms=7,
               label="transistors, extracted OTA1, 200 clocks")
-    axis.plot([p[0] for p in points], [p[2] for p in points], "x", color="black", ms=8,
+    axis.plot(levels, [p[2] for p in points], "x", color="black", ms=8,
               label="model, same 200 clocks")
-    axis.set_xlabel("dC (fraction of full scale, 39 fF)")
     axis.set_ylabel("bitstream density (weighted)")
     axis.set_title(f"Density against dC at {runs[0][1].parent.name.partition('_dcfs_')[0]}")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
+
+    error.plot(SWEEP, 1e3 * (np.array(sweep) - ideal), color="tab:blue", lw=1.5)
+    error.plot(levels, 1e3 * (np.array([p[1] for p in points]) - ideal_points), "o",
+               color="tab:red", ms=7)
+    error.plot(levels, 1e3 * (np.array([p[2] for p in points]) - ideal_points), "x",
+               color="black", ms=8)
+    error.axhline(0, color="0.6", lw=1)
+    error.set_xlabel("dC (fraction of full scale, 39 fF)")
+    error.set_ylabel("density - ideal (x 1e-3)")
+    error.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
     return points

@@ -36,9 +36,9 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 
 ## Results
 
-The figures below come from `signoff sim signoff/enacel.toml BENCH --corner
-CORNER` and from `make test` at the four corners of the specification (typ,
-slow, fast, slow_cold). The OTA1 core is drawn: every bench that holds it
+The figures below come from one run of `.ci/run` (`make test`) on a clean
+clone, at the four corners of the specification (typ, slow, fast,
+slow_cold); it ended SIGNOFF PASS for both configurations in 96 minutes. The OTA1 core is drawn: every bench that holds it
 simulates its capacitance-only extraction, and the rest of the circuit is
 the schematic with the kit's junction areas and cparasitic wire loads. The
 datasheet, doc/datasheet.rst, names the run behind every figure. Rows not
@@ -59,18 +59,27 @@ CI prints.
 | Density error at -0.5, 0 and +0.5 of full scale, typ | modulator | extracted OTA1 | 0 to 0.0002 | 0.03 or less |
 | Density error, slow | modulator | extracted OTA1 | 0 to 0.0148 | 0.03 or less |
 | Supply power at typ | modulator | extracted OTA1 | 1.635 to 1.637 mW | 4.5 mW or less |
+| Density error, fast and slow_cold | modulator | extracted OTA1 | 0 to 0.0135 | 0.03 or less |
+| Start-up density error, four corners | startup | extracted OTA1 | 0.0052 to 0.0148 | 0.03 or less |
+| In-band noise, estimate | noise | extracted OTA1 | 4.21 to 6.63 aF | 10 aF or less |
+| Model agreement on density, every corner | modulator | model and extracted OTA1 | 0 to 0.044 % FS | 2 % FS or less |
+| SNDR, 0.7 full-scale sine, slow | model_sndr | model | 70.6 dB | 64 dB or more (stretch 69) |
+| Decimator words compared, failures | decimator_bench | Icarus, model | 232, 0 | 100 or more, 0 |
+| Decimator unknown outputs after reset | decimator_reset | Icarus | 0 | 0 |
+| Decimator routing violations, setup and hold slack at slow and fast | decimator_flow | OpenROAD, OpenSTA | 0; 316.5 and 318.6 ns; 0.417 and 0.177 ns | 0; 0 ns or more |
 
 At typ the weighted densities are 0.37535, 0.50000 and 0.62475 against the
-capacitor-ratio ideals of 0.37520, 0.5 and 0.62480. The errors at the other
-corners are mostly the cap_cmim corner term of Cref1 against the fixed bench
-sensor, as the plan predicts. The fast and slow_cold densities, start-up,
-noise and the block rows of the circuit as it now stands are in the
-datasheet, section 3, with the run that made each.
+capacitor-ratio ideals of 0.37520, 0.5 and 0.62480, and the real-number
+model, run by the same bench on parameters from block runs at the corner,
+reads 0.37525, 0.49990 and 0.62475. The errors at the other corners are
+mostly the cap_cmim corner term of Cref1 against the fixed bench sensor, as
+the plan predicts. The datasheet, section 4, gives every figure with its
+worst corner, its source and its run.
 
 Every whole-circuit run completes its clocks as checkpointed segments
 (`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
 switching events on a NaN from the kit's PSP devices. One 223-clock run
-with the drawn OTA costs 36 to 46 CPU minutes, so a whole `.ci/run` takes
+with the drawn OTA costs 37 to 49 CPU minutes, so a whole `.ci/run` takes
 well over an hour on 8 cores (Enacel design notes, sections 2.5 to 2.8).
 
 ## Use
