@@ -9,17 +9,11 @@ import re
 import subprocess
 from pathlib import Path
 
-from enacel import checkpoint, kit, measure
+from enacel import checkpoint, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=.*$", re.M | re.I)
 INCLUDE = re.compile(r"^\.include\s+(?!/)\"?([^\"\s]+)\"?\s*$", re.M | re.I)
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
-
-# design values that no block run gives: the OTA2 input and the p2 time
-# left after the non-overlap gap
-OTA2_INPUT_CAP = 50e-15
-SETTLE_TIME = 0.5 / kit.F_CLK - 10e-9
 
 # integ1 fixture held for 6 clocks, enough for a retention of 0.9997
 LEAK_PLAN = checkpoint.Plan(
@@ -45,30 +39,6 @@ def deck_text(path, header, netlist):
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 
-def figures(output, names):
-    """Each named figure as a finite number. A deck may print a figure twice
-    (its measure and a print line), but never two different values."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise measure.MeasurementError(f"unreadable figure line {line!r}") from error
-        if not math.isfinite(value):
-            raise measure.MeasurementError(f"figure is not finite: {line!r}")
-        if name in found and not math.isclose(found[name], value, rel_tol=1e-6):
-            raise measure.MeasurementError(f"{name} printed as {found[name]} and {value}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise measure.MeasurementError(f"no {', '.join(missing)} in the output")
-    return found
-
-
 def run_deck(folder, name, text, names):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
@@ -77,7 +47,7 @@ def run_deck(folder, name, text, names):
     (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise measure.MeasurementError(f"ngspice exited with {done.returncode} on {name}.sp")
-    return figures(done.stdout, names)
+    return measure.printed_figures(done.stdout, names)
 
 
 # ----------------------------------------------------------------------------
@@ -161,9 +131,12 @@ def characterise(folder, header, netlist, vdd):
     """Every model parameter at the corner of the header."""
     folder = Path(folder) / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"vdd": vdd, "t_settle": SETTLE_TIME, "cin2": OTA2_INPUT_CAP, "vos_comp": 0.0}
+    # design values that no block run gives: the p2 settling time, the OTA2
+    # input, an ideal comparator and the sense node less Cref1
+    params = {"vdd": vdd, "t_settle": model.T_SETTLE, "cin2": model.OTA2_INPUT_CAP,
+              "vos_comp": 0.0}
     params.update(capacitors(folder, header, netlist))
-    params["cx"] = 2 * kit.CS_REST + kit.SENSE_PARASITIC + params["cref1"] + kit.OTA1_INPUT_CAP
+    params["cx"] = model.sense_node_cap(params["cref1"])
     params.update(ota1(folder, header, netlist))
     params.update(ota2(folder, header, netlist))
     params.update(noise(folder, header, netlist, params["cint1"], params["cx"]))

@@ -460,6 +460,14 @@ def integ1_figures(plan, chain):
             "overshoot_p2_pct": f"{100 * (p2_peak - p2_to) / (p2_to - p2_from):.3f}"}
 
 
+def rung_figures(chain):
+    """How many segments a chain ran, how many needed a rerun, and the
+    highest rung that any used."""
+    return {"segments": len(chain.rungs),
+            "segments_rerun": sum(rung > 0 for rung in chain.rungs),
+            "highest_rung": max(chain.rungs)}
+
+
 WATCHED = {"modulator": ("v(bs)", "v(vsrc)", "i(vsup)", "i(vcr)"),
            "startup": ("v(bs)", "i(vcr)"),
            "offset": ("v(x1p)", "v(x1n)", "v(exp)", "i(vci)"),
@@ -468,7 +476,8 @@ WATCHED = {"modulator": ("v(bs)", "v(vsrc)", "i(vsup)", "i(vcr)"),
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plan", choices=sorted(PLANS))
+    # the modulator plan runs from enacel.model_bench, beside the model
+    parser.add_argument("plan", choices=sorted(set(PLANS) - {"modulator"}))
     args = parser.parse_args(argv)
     plan = PLANS[args.plan]
 
@@ -500,9 +509,7 @@ def main(argv=None):
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    figures["segments"] = len(chain.rungs)
-    figures["segments_rerun"] = sum(rung > 0 for rung in chain.rungs)
-    figures["highest_rung"] = max(chain.rungs)
+    figures.update(rung_figures(chain))
     figures["cpu_minutes"] = f"{(used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60:.2f}"
     for name, value in figures.items():
         print(f"{name} = {value}")

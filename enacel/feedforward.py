@@ -4,12 +4,13 @@
 """Runs the ota1_ac deck on ota_rfc and again on ota_rfc_core, the same OTA
 without its feed-forward pair, and prints both sets of loop figures and the
 share of the UGF that the pair carries."""
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from enacel import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota1_ac.sp"
@@ -19,7 +20,6 @@ FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "cm_pm_deg", "fc_p2_mhz", "fc_p1_mhz"
 INSTANCE = re.compile(r"^(Xota\s.*\S)\s+ota_rfc\s*$", re.M | re.I)
 CORE = re.compile(r"^\.subckt\s+ota_rfc_core\b.*?^\.ends\b[^\n]*\n", re.M | re.S | re.I)
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=.*$", re.M | re.I)
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
 class BenchError(RuntimeError):
@@ -48,23 +48,11 @@ def decks(text, header, netlist):
 
 
 def figures(output):
-    """The figures that a run printed; a figure line that is not a number
-    fails, and so does a figure of the list that is missing."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1).lower() in FIGURES:
-            try:
-                value = float(match.group(2))
-            except ValueError as error:
-                raise BenchError(f"unreadable figure line {line!r}") from error
-            if not math.isfinite(value):
-                raise BenchError(f"figure line is not finite: {line!r}")
-            found[match.group(1).lower()] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the output")
-    return found
+    """The figures of the list that a run printed, each a finite number."""
+    try:
+        return measure.printed_figures(output, FIGURES)
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from error
 
 
 def ngspice(folder, name, text):

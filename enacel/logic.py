@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from enacel import model
+
 ROOT = Path(__file__).resolve().parent.parent
 DECIMATOR = ROOT / "rtl" / "sinc3_decimator.sv"
 MODEL = ROOT / "rtl" / "model"
@@ -128,13 +130,13 @@ def read_text(path):
 # ----------------------------------------------------------------------------
 # Icarus benches
 # ----------------------------------------------------------------------------
-def icarus(sources, top, folder, names):
+def icarus(sources, top, folder, names, plusargs=()):
     for source in sources:
         if not Path(source).is_file():
             raise LogicError(f"missing source {source}")
     run(["iverilog", "-g2012", "-s", top, "-o", "sim.vvp", *map(str, sources)],
         folder, "iverilog.log")
-    output = run(["vvp", "-n", "sim.vvp"], folder, "vvp.log")
+    output = run(["vvp", "-n", "sim.vvp", *plusargs], folder, "vvp.log")
     return read_figures(output, names)
 
 
@@ -152,8 +154,11 @@ def model_bench():
     models = sorted(MODEL.glob("*.sv"))
     if not (MODEL / "enacel_model.sv").is_file():
         raise LogicError("rtl/model/enacel_model.sv is missing")
+    # typical design values, with neither leak nor noise in the first integrator
+    params = {**model.nominal("typ"), "retention1": 1.0, "qnoise": 0.0}
+    plusargs = [f"+{name}={value!r}" for name, value in params.items()]
     return icarus([*models, DECIMATOR, ROOT / "tb" / "decimator_tb.sv"], "decimator_tb",
-                  folder, ("failures", "compared"))
+                  folder, ("failures", "compared"), plusargs)
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # measure.py: density, offset, SNDR and noise referral
 # ============================================================================
 import math
+import re
 
 import numpy as np
 
@@ -139,6 +140,36 @@ def alternating_slope(cycles, values):
     basis = np.column_stack((np.ones_like(cycles), cycles, sign))
     (_, slope, swing), *_ = np.linalg.lstsq(basis, values, rcond=None)
     return float(slope), float(swing)
+
+
+# ----------------------------------------------------------------------------
+# figures printed by a run
+# ----------------------------------------------------------------------------
+PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+
+
+def printed_figures(output, names):
+    """Each named figure as a finite number. A deck may print a figure twice
+    (its measure and a print line), but never two different values."""
+    found = {}
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"unreadable figure line {line!r}") from error
+        if not math.isfinite(value):
+            raise MeasurementError(f"figure is not finite: {line!r}")
+        if name in found and not math.isclose(found[name], value, rel_tol=1e-6):
+            raise MeasurementError(f"{name} printed as {found[name]} and {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the output")
+    return found
 
 
 # ----------------------------------------------------------------------------

@@ -76,6 +76,11 @@ def logged(path):
     return params
 
 
+def sense_node_cap(cref1):
+    """Sense-node capacitance with the corner's Cref1 in place of the typical one."""
+    return kit.SENSE_NODE_CAP - kit.CREF1 + cref1
+
+
 def nominal(corner="typ"):
     """Design values at a corner, with the capacitors from their drawn sizes."""
     if corner not in CORNER_VDD:
@@ -85,7 +90,7 @@ def nominal(corner="typ"):
         "vdd":        CORNER_VDD[corner],
         "cref1":      cref1,
         "cint1":      kit.cmim(kit.CINT1_UM, kit.CINT1_UM, corner),
-        "cx":         kit.SENSE_NODE_CAP - kit.CREF1 + cref1,
+        "cx":         sense_node_cap(cref1),
         "cs2":        kit.cmim(CS2_UM, CS2_UM, corner),
         "ci2":        kit.cmim(CI2_UM, CI2_UM, corner),
         "cref2":      kit.cmim(CREF2_UM, CREF2_UM, corner),

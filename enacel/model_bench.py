@@ -6,7 +6,6 @@ the checkpointed transistor modulator and the model on the same input and
 clocks. The model_sndr bench runs the block benches and then the model on a
 coherent sine, with noise on and off."""
 import argparse
-import math
 import os
 import resource
 import sys
@@ -59,9 +58,7 @@ def modulator(folder, header, netlist, vdd, seed, dcfs):
         return None
     figures = checkpoint.density_figures(plan, chain, dcfs, vdd, folder)
     figures["cpu_minutes"] = f"{cpu_minutes() - start - blocks:.2f}"
-    figures["segments"] = len(chain.rungs)
-    figures["segments_rerun"] = sum(rung > 0 for rung in chain.rungs)
-    figures["highest_rung"] = max(chain.rungs)
+    figures.update(checkpoint.rung_figures(chain))
 
     # the transistor window starts 20 clocks after the first clock out of reset
     bits = model.simulate(params, SETTLING + COUNTED, folder / "model", dcfs=dcfs, seed=seed)

@@ -15,26 +15,16 @@ module decimator_tb;
     // ------------------------------------------------------------------------
     // model parameters
     // ------------------------------------------------------------------------
-    // Typical design values of enacel.model.nominal("typ"), except that the
-    // first integrator does not leak and the charge noise is off. Both move
-    // the density away from 0.5 + dc / (4 cref1) by more than the decimator
-    // quantization, and neither is what this bench is about.
+    // The runner passes every model parameter as a plusarg, the typical
+    // design values except that the first integrator does not leak and the
+    // charge noise is off. Both move the density away from
+    // 0.5 + dc / (4 cref1) by more than the decimator quantization, and
+    // neither is what this bench is about.
     localparam real FULL_SCALE = 39e-15;
-    localparam real VDD        = 3.3;
-    localparam real CREF1      = 3.9061750e-14;
-    localparam real CINT1      = 1.4934150e-12;
-    localparam real CX         = 2.4790618e-12;
-    localparam real CS2        = 1.9986855e-13;
-    localparam real CI2        = 4.0016240e-13;
-    localparam real CREF2      = 1.0397400e-14;
-    localparam real CIN2       = 6.0e-14;
-    localparam real A1_GAIN_DB = 80.0;
-    localparam real A1_UGF_HZ  = 60e6;
-    localparam real A2_GAIN_DB = 80.0;
-    localparam real A2_UGF_HZ  = 100e6;
-    localparam real RETENTION1 = 1.0;
-    localparam real QNOISE     = 0.0;
-    localparam real T_SETTLE   = 190e-9;
+
+    real vdd, cref1, cint1, cx, cs2, ci2, cref2, cin2;
+    real a1_gain_db, a1_ugf_hz, a2_gain_db, a2_ugf_hz, retention1, vos1, vos_comp;
+    real qnoise, t_settle;
 
     // ------------------------------------------------------------------------
     // stimulus and checks
@@ -80,23 +70,23 @@ module decimator_tb;
         .clk        (clk),
         .rst_n      (rst_n),
         .dc         (dc),
-        .vdd        (VDD),
-        .cref1      (CREF1),
-        .cint1      (CINT1),
-        .cx         (CX),
-        .cs2        (CS2),
-        .ci2        (CI2),
-        .cref2      (CREF2),
-        .cin2       (CIN2),
-        .a1_gain_db (A1_GAIN_DB),
-        .a1_ugf_hz  (A1_UGF_HZ),
-        .a2_gain_db (A2_GAIN_DB),
-        .a2_ugf_hz  (A2_UGF_HZ),
-        .retention1 (RETENTION1),
-        .vos1       (0.0),
-        .vos_comp   (0.0),
-        .qnoise     (QNOISE),
-        .t_settle   (T_SETTLE),
+        .vdd        (vdd),
+        .cref1      (cref1),
+        .cint1      (cint1),
+        .cx         (cx),
+        .cs2        (cs2),
+        .ci2        (ci2),
+        .cref2      (cref2),
+        .cin2       (cin2),
+        .a1_gain_db (a1_gain_db),
+        .a1_ugf_hz  (a1_ugf_hz),
+        .a2_gain_db (a2_gain_db),
+        .a2_ugf_hz  (a2_ugf_hz),
+        .retention1 (retention1),
+        .vos1       (vos1),
+        .vos_comp   (vos_comp),
+        .qnoise     (qnoise),
+        .t_settle   (t_settle),
         .seed       (1),
         .bs         (bs),
         .x1         (x1),
@@ -183,7 +173,7 @@ module decimator_tb;
 
         if (rst_n) begin
             bit_history[clock % DEPTH]     = bs;
-            density_history[clock % DEPTH] = 0.5 + dc / (4.0 * CREF1);
+            density_history[clock % DEPTH] = 0.5 + dc / (4.0 * cref1);
             clock++;
         end
     end
@@ -196,8 +186,31 @@ module decimator_tb;
         @(negedge clk);
     endtask
 
+    task automatic need(input string name, output real value);
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "missing parameter +%s", name);
+    endtask
+
     initial begin
         real level;
+
+        need("vdd", vdd);
+        need("cref1", cref1);
+        need("cint1", cint1);
+        need("cx", cx);
+        need("cs2", cs2);
+        need("ci2", ci2);
+        need("cref2", cref2);
+        need("cin2", cin2);
+        need("a1_gain_db", a1_gain_db);
+        need("a1_ugf_hz", a1_ugf_hz);
+        need("a2_gain_db", a2_gain_db);
+        need("a2_ugf_hz", a2_ugf_hz);
+        need("retention1", retention1);
+        need("vos1", vos1);
+        need("vos_comp", vos_comp);
+        need("qnoise", qnoise);
+        need("t_settle", t_settle);
 
         repeat (4) @(negedge clk);
         rst_n = 1'b1;

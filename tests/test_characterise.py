@@ -7,36 +7,6 @@ from enacel import characterise, measure
 
 
 # ----------------------------------------------------------------------------
-# figure lines
-# ----------------------------------------------------------------------------
-def test_figures_read_known_values():
-    found = characterise.figures("gain_db = 80.5\nugf_mhz = 6.4e1\nother = 3\n",
-                                 ("gain_db", "ugf_mhz"))
-    assert found == {"gain_db": 80.5, "ugf_mhz": 64.0}
-
-
-def test_a_figure_printed_twice_alike_is_one():
-    text = "gain_db             =  8.139194e+01\ngain_db = 8.1391940000e+01\n"
-    assert characterise.figures(text, ("gain_db",)) == {"gain_db": pytest.approx(81.39194)}
-
-
-def test_a_figure_printed_twice_unlike_fails():
-    with pytest.raises(measure.MeasurementError):
-        characterise.figures("gain_db = 80\ngain_db = 40\n", ("gain_db",))
-
-
-def test_a_missing_figure_fails():
-    with pytest.raises(measure.MeasurementError):
-        characterise.figures("gain_db = 80\n", ("gain_db", "ugf_mhz"))
-
-
-@pytest.mark.parametrize("line", ["gain_db = 8o.1", "gain_db = nan", "gain_db = inf"])
-def test_a_garbled_figure_fails(line):
-    with pytest.raises(measure.MeasurementError):
-        characterise.figures(line + "\n", ("gain_db",))
-
-
-# ----------------------------------------------------------------------------
 # decks and drawn sizes
 # ----------------------------------------------------------------------------
 def test_deck_text_drops_the_supply_and_anchors_includes(tmp_path):

@@ -245,3 +245,33 @@ def test_agreement_rejects_bad_inputs():
         measure.agreement_pct_fs(1.2, 0.5, 39e-15)
     with pytest.raises(measure.MeasurementError):
         measure.agreement_pct_fs(0.5, 0.5, 0)
+
+
+# ----------------------------------------------------------------------------
+# figures printed by a run
+# ----------------------------------------------------------------------------
+def test_figures_read_known_values():
+    found = measure.printed_figures("gain_db = 80.5\nugf_mhz = 6.4e1\nother = 3\n",
+                                 ("gain_db", "ugf_mhz"))
+    assert found == {"gain_db": 80.5, "ugf_mhz": 64.0}
+
+
+def test_a_figure_printed_twice_alike_is_one():
+    text = "gain_db             =  8.139194e+01\ngain_db = 8.1391940000e+01\n"
+    assert measure.printed_figures(text, ("gain_db",)) == {"gain_db": pytest.approx(81.39194)}
+
+
+def test_a_figure_printed_twice_unlike_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.printed_figures("gain_db = 80\ngain_db = 40\n", ("gain_db",))
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.printed_figures("gain_db = 80\n", ("gain_db", "ugf_mhz"))
+
+
+@pytest.mark.parametrize("line", ["gain_db = 8o.1", "gain_db = nan", "gain_db = inf"])
+def test_a_garbled_figure_fails(line):
+    with pytest.raises(measure.MeasurementError):
+        measure.printed_figures(line + "\n", ("gain_db",))
