@@ -123,6 +123,8 @@ the table comes from one run of the project's CI, ``.ci/run`` on a clean
 clone of the commit that brought the model and the decimator, which ran
 ``make test``: pytest, ``signoff run signoff/ota_rfc.toml`` (the drawn cell
 alone) and ``signoff run signoff/enacel.toml``, both ending SIGNOFF PASS.
+A second ``.ci/run`` on a clean clone of the final code, after a review that
+changed no circuit, printed every one of these figures again unchanged.
 The rows of the project's own that guard the design review's faults
 (retention, step overshoot, non-overlap, comparator, driver edges, DAC2
 toggles, bias) are in section 6.4, each with its worst corner, from the same
@@ -270,8 +272,9 @@ Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
 0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The same bench
 runs the block benches for the model's parameters and the model on the same
 input and clocks, and prints the model's weighted density and its agreement
-with the transistors in % of full scale. The figures come from the CI run of
-section 4.
+with the transistors in % of full scale. The figures come from the first CI
+run of section 4; the CPU column was taken while other simulations shared
+the machine, and the second run took 29.4 to 39.7 CPU minutes a run.
 
 =========  =====  ========  ======  =======  ========  =========  =====
 Corner     dcfs   Weighted  Error   Power    Model     Agreement  CPU
@@ -434,7 +437,7 @@ doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
 =========
 
 signoff/pending, which CI prints, lists what is not met. Two items stand
-there. A 223-clock whole-circuit run takes 37 to 49 CPU minutes against the
+there. A 223-clock whole-circuit run takes 29 to 40 CPU minutes against the
 aim of 10, so CI runs far over its 30-minute aim, and the bias mirror
 headroom falls to 0.042 and 0.052 V at two crossed corners outside the
 locked ones (design notes, sections 2.8 and 2.9).

@@ -443,7 +443,13 @@ the decimator's flow about 7 minutes on two cores. A whole ``.ci/run`` of the
 commit that brought them, on a clean clone with an empty HOME and CI=true,
 took 95.9 minutes (722 CPU minutes) and ended SIGNOFF PASS for both
 configurations, with the spec group of signoff/enacel.toml taking 5600 s.
-That leaves about 24 minutes of the 120 that a CI run may take.
+Other simulations shared the machine during the first part of that run. A
+second whole ``.ci/run`` on a clean clone of the final code, after a review
+that changed no figure, ran alone: 76.5 minutes (586 CPU minutes), every
+figure identical, the modulator runs 29.4 to 39.7 CPU minutes and the
+start-up runs 16.1 to 20.9. That leaves about 40 minutes of the 120 that a
+CI run may take; the tables of section 2.6 hold the CPU times of the first
+run.
 
 2.9 Crossed corners
 -------------------

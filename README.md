@@ -38,7 +38,9 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
 clone, at the four corners of the specification (typ, slow, fast,
-slow_cold); it ended SIGNOFF PASS for both configurations in 96 minutes. The OTA1 core is drawn: every bench that holds it
+slow_cold); it ended SIGNOFF PASS for both configurations. The final code
+(after a review that changed no figure) ran again on a clean clone in 76.5
+minutes with the same figures. The OTA1 core is drawn: every bench that holds it
 simulates its capacitance-only extraction, and the rest of the circuit is
 the schematic with the kit's junction areas and cparasitic wire loads. The
 datasheet, doc/datasheet.rst, names the run behind every figure. Rows not
@@ -79,7 +81,7 @@ worst corner, its source and its run.
 Every whole-circuit run completes its clocks as checkpointed segments
 (`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
 switching events on a NaN from the kit's PSP devices. One 223-clock run
-with the drawn OTA costs 37 to 49 CPU minutes, so a whole `.ci/run` takes
+with the drawn OTA costs 29 to 40 CPU minutes on an otherwise idle machine, so a whole `.ci/run` takes
 well over an hour on 8 cores (Enacel design notes, sections 2.5 to 2.8).
 
 ## Use
