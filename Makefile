@@ -13,16 +13,16 @@ all: budget sim
 # ----------------------------------------------------------------------------
 # main job: the modulator at typical, three inputs
 # ----------------------------------------------------------------------------
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER) --at dcfs=-0.5,0,0.5 --samples 0
 
 # one bench at one corner, for example: make bench BENCH=ota1_ac CORNER=slow
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every block's short bench once at the crossed corners, outside CI
 CROSSED := slow_cold_high,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc,sf,fs
-crossed:
+crossed: layout
 	$(SIGNOFF) sim benches/crossed.toml ota1_ac ota2_ac clockgen comparator drivers \
 	  dac2_timing bias integ2_step integ1 noise --corner $(CROSSED) --out build/crossed
 	$(SIGNOFF) sim benches/crossed.toml offset --corner $(CROSSED) --samples 0 \
@@ -30,7 +30,7 @@ crossed:
 
 # model sweep at slow on parameters from the block benches, outside CI
 SWEEP := build/sweep
-model_sweep:
+model_sweep: layout
 	$(SIGNOFF) sim $(CONFIG) model_sndr --corner slow --out $(SWEEP)
 	$(PYTHON) -m enacel.model logged $(SWEEP)/spec/model_sndr/slow/command.log \
 	  $(SWEEP)/model_sndr_slow.json
@@ -38,7 +38,7 @@ model_sweep:
 	  --folder $(SWEEP)/runs
 
 # datasheet plots: OTA1 loop gain, density against dC at typ, model spectrum
-plots:
+plots: layout
 	$(PYTHON) -m enacel.plot_loop doc/plots/ota1_loop_gain.png
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typ --at dcfs=-0.5,0,0.5 --samples 0 \
 	  --out build/plots/density
@@ -59,7 +59,7 @@ flow:
 # ----------------------------------------------------------------------------
 layout: build/layout/ota_rfc.gds
 
-build/layout/ota_rfc.gds: layout/ota_rfc.py
+build/layout/ota_rfc.gds: layout/ota_rfc.py spice/ota_rfc.sp
 	$(PYTHON) layout/ota_rfc.py
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@ ota1_ac
 * ota1_ac.sp: ota_rfc loop margins in the first integrator
 * ============================================================================
 .param vdd=3.3
+.param ffpath=1
 * Some cmfb_sc nodes float in the gap and stop the operating point, so every
 * node also gets a 1 Tohm shunt.
 .option rshunt=1e12
@@ -29,13 +30,28 @@ Vp2eb p2eb 0    0
 * The sink gates and the CMFB capacitors load cmc alike, so the CM loop is
 * measured twice, with a voltage and then a current injection (Middlebrook).
 * The differential loop rides on the first run, the circuit being symmetric.
-Xota  spg  sng  outp outn cmcg vbcm ib vdd 0 ota_rfc
+Xota  spg  sng  fgp  fgn  outpo outno cmcg vbcm ib vdd 0 ota_rfc
 Xcm   outp outn cmc  vcm  vbcm p1 p1b p2 p2b 0 vdd vdd 0 cmfb_sc
 Vdp   spg  sp   dc 0 ac 0.5
 Vdn   sng  sn   dc 0 ac 0.5 180
 Vcy   cmc  cmci 0
 Vcv   cmci cmcg dc 0 ac 1
 Ici   0    cmci dc 0 ac 0
+Vop   outpo outp 0
+Von   outno outn 0
+
+* feed-forward gates
+* With ffpath = 1 the path's gates sit on the OTA inputs, as in integ1. With
+* ffpath = 0 they follow the input common mode through a 1 Gohm and 1 F
+* low-pass, so the path keeps its bias and carries no signal. A fixed level
+* there would move the p1 operating point.
+Bfc   fcm  0    v=(v(spg)+v(sng))/2
+Rfc   fcm  fgc  1G
+Cfc   fgc  0    1
+Rfdp  fgp  spg  {ffpath > 0.5 ? 1m : 1e15}
+Rfdn  fgn  sng  {ffpath > 0.5 ? 1m : 1e15}
+Rfhp  fgp  fgc  {ffpath > 0.5 ? 1e15 : 1m}
+Rfhn  fgn  fgc  {ffpath > 0.5 ? 1e15 : 1m}
 
 * ----------------------------------------------------------------------------
 * integ1 network
@@ -43,14 +59,16 @@ Ici   0    cmci dc 0 ac 0
 * sense nodes
 Csp   sp   0    1.34p
 Cxp   sp   0    1p
-XCrp  sp   0    cap_cmim w=5u l=5u
+XCrp  sp   0    cap_cmim w=5.05u l=5.05u
 Csn   sn   0    1.34p
 Cxn   sn   0    1p
-XCrn  sn   0    cap_cmim w=5u l=5u
+XCrn  sn   0    cap_cmim w=5.05u l=5.05u
 
 * auto-zero
-XAzp  outp sn   p1 p1b vdd 0 tgate wn=4u wp=8u
-XAzn  outn sp   p1 p1b vdd 0 tgate wn=4u wp=8u
+XAzp  outp azp  p1 p1b vdd 0 tgate wn=16u wp=32u
+Vazp  azp  sn   0
+XAzn  outn azn  p1 p1b vdd 0 tgate wn=16u wp=32u
+Vazn  azn  sp   0
 
 * integrating capacitors
 XIin  sn   an   p2e p2eb vdd 0 tgate wn=4u wp=8u
@@ -90,8 +108,11 @@ R9    cmc  cmdc 1G
 * T = -v(y)/v(x) at each break. Loop margins are read at the last falling
 * 0 dB crossing and the open-loop one at the first, with the phase wrapped
 * into (-360, 0]. In the gap only off-switch leakage closes the differential
-* loop, so it may have no crossover there. An output common mode more than
-* 0.1 V off vcm voids both margins.
+* loop, so it may have no crossover there, and its peak loop gain is
+* printed. An output common mode more than 0.1 V off vcm voids every margin.
+*
+* The p1 network pole is the auto-zero switch resistance against the series
+* of the output load and the sense node, each read differentially at 1 MHz.
 .control
 op
 let supply = v(vdd)
@@ -100,6 +121,12 @@ set found = 1
 set found_cm = 1
 set pm = 180
 set cm_pm = 180
+set gap_peak = 0
+
+* loop gain probes, set by the caller to read the loop gain at the crossovers
+* of another run
+set probe_p2 = 0
+set probe_p1 = 0
 
 * phase 2 is p2, 1 is p1 (auto-zero) and 0 the gap
 foreach phase 2 1 0
@@ -155,13 +182,55 @@ foreach phase 2 1 0
     let fc = f_d/1e6
     if $phase eq 2
       set fc_p2 = $&fc
+      set pm_p2 = $&pm_loop
     end
     if $phase eq 1
       set fc_p1 = $&fc
+      set pm_p1 = $&pm_loop
     end
   else
     if $phase ne 0
       set found = 0
+    end
+  end
+
+  if $phase eq 0
+    let peak = vecmax(t_db)
+    set gap_peak = $&peak
+  end
+  if ($phase eq 2) and ($probe_p2 gt 0)
+    meas ac t_probe_p2 find t_db at=$probe_p2
+    let tp = t_probe_p2
+    set t_probe_p2 = $&tp
+  end
+  if ($phase eq 1) and ($probe_p1 gt 0)
+    meas ac t_probe_p1 find t_db at=$probe_p1
+    let tp = t_probe_p1
+    set t_probe_p1 = $&tp
+  end
+
+  * p1 network pole
+  if $phase eq 1
+    let vd_out = v(outp)-v(outn)
+    let vd_sns = v(sn)-v(sp)
+    let id_az = i(vazp)-i(vazn)
+    let w_ac = 2*pi*real(frequency)
+    let r_az_v = real((vd_out-vd_sns)/id_az)
+    let c_x_v = imag(id_az/vd_sns)/w_ac
+    let c_l_v = imag((i(vop)-i(von)-id_az)/vd_out)/w_ac
+    let r_az = -1
+    let c_x = -1
+    let c_l = -1
+    meas ac r_az find r_az_v at=1e6
+    meas ac c_x find c_x_v at=1e6
+    meas ac c_l find c_l_v at=1e6
+    if (r_az le 0) or (c_x le 0) or (c_l le 0)
+      set found = 0
+    else
+      let fnet = (c_l+c_x)/(2*pi*r_az*c_l*c_x)/1e6
+      set f_net = $&fnet
+      let raz = r_az
+      set r_az = $&raz
     end
   end
 
@@ -182,6 +251,7 @@ foreach phase 2 1 0
     set gain = $&a_dc
     set ugf = $&ugf
     let pm_loop = 180 + ph_ol - 360*ceil(ph_ol/360)
+    set pm_ol = $&pm_loop
     let pm = pm_loop lt pm ? pm_loop : pm
   end
   set pm = $&pm
@@ -214,12 +284,24 @@ if $found
   echo gain_db = $gain
   echo ugf_mhz = $ugf
   echo pm_deg = $pm
+  echo pm_ol_deg = $pm_ol
+  echo pm_p2_deg = $pm_p2
+  echo pm_p1_deg = $pm_p1
+  echo gap_peak_db = $gap_peak
   echo fc_p2_mhz = $fc_p2
   echo fc_p1_mhz = $fc_p1
+  echo f_net_mhz = $f_net
+  echo r_az_ohm = $r_az
   echo vaz_p1_uv = $vaz
 end
 if $found_cm
   echo cm_pm_deg = $cm_pm
+end
+if $probe_p2 gt 0
+  echo t_probe_p2_db = $t_probe_p2
+end
+if $probe_p1 gt 0
+  echo t_probe_p1_db = $t_probe_p1
 end
 .endc
 .end

@@ -17,7 +17,7 @@ Iib   ib   0    20u
 * ----------------------------------------------------------------------------
 * OTA and loops
 * ----------------------------------------------------------------------------
-Xota  inp  inn  outp outn cmc vbcm ib vdd 0 ota_rfc
+Xota  inp  inn  inp  inn  outp outn cmc vbcm ib vdd 0 ota_rfc
 
 * The differential loop is closed through 1 Gohm for the operating point
 * only, as in auto-zero. The 1 F couplings open it above 1 nHz.
@@ -29,7 +29,7 @@ Vdp   dp   vcm  dc 0 ac 0.5
 Vdn   dn   vcm  dc 0 ac 0.5 180
 
 * Behavioural CM loop with a gain of 20 from the output common mode to the
-* sink gates, so the outputs sit at vdd/2 without a CMFB circuit.
+* path tail gate, so the outputs sit at vdd/2 without a CMFB circuit.
 Bcm   cmc  0    v=v(vbcm)+20*((v(outp)+v(outn))/2-v(vcm))
 
 * ----------------------------------------------------------------------------

@@ -1,9 +1,10 @@
 # ============================================================================
-# feedforward.py: ota1_ac with and without the feed-forward pair
+# feedforward.py: ota1_ac with the feed-forward path driven and held
 # ============================================================================
-"""Runs the ota1_ac deck on ota_rfc and again on ota_rfc_core, the same OTA
-without its feed-forward pair, and prints both sets of loop figures and the
-share of the UGF that the pair carries."""
+"""Runs the ota1_ac deck twice on one ota_rfc netlist: with the path's gates
+on the OTA inputs, as in integ1, and with them held at the input common
+mode. Prints both sets of loop figures, the margin that the path buys and its
+share of the loop gain at the p2 and p1 crossovers."""
 import os
 import re
 import subprocess
@@ -14,48 +15,47 @@ from enacel import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota1_ac.sp"
-SCHEMATIC = ROOT / "spice" / "ota_rfc.sp"
-FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "cm_pm_deg", "fc_p2_mhz", "fc_p1_mhz")
+FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "pm_ol_deg", "pm_p2_deg", "pm_p1_deg",
+           "gap_peak_db", "cm_pm_deg", "fc_p2_mhz", "fc_p1_mhz", "f_net_mhz", "r_az_ohm",
+           "vaz_p1_uv")
+PROBES = ("t_probe_p2_db", "t_probe_p1_db")
 
-INSTANCE = re.compile(r"^(Xota\s.*\S)\s+ota_rfc\s*$", re.M | re.I)
-CORE = re.compile(r"^\.subckt\s+ota_rfc_core\b.*?^\.ends\b[^\n]*\n", re.M | re.S | re.I)
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=.*$", re.M | re.I)
+PATH = re.compile(r"^\.param\s+ffpath\s*=\s*1\s*$", re.M | re.I)
+PROBE = re.compile(r"^set (probe_p[12]) = 0$", re.M)
 
 
 class BenchError(RuntimeError):
     """A run that did not give its figures."""
 
 
-def decks(text, header, netlist):
-    """The deck as written, and the same deck with the pair removed. The
-    core comes from the schematic when the netlist holds a drawn ota_rfc."""
+def decks(text, header, netlist, crossovers):
+    """The deck with the path driven, and with it held and the loop gain
+    probed at the driven run's p2 and p1 crossovers (Hz)."""
     title, _, body = text.partition("\n")
     body = SUPPLY.sub("", body)
-    if len(INSTANCE.findall(body)) != 1:
-        raise BenchError(f"{DECK.name}: expected one Xota instance of ota_rfc")
-    real = f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+    if len(PATH.findall(body)) != 1:
+        raise BenchError(f"{DECK.name}: expected one line .param ffpath=1")
+    if sorted(PROBE.findall(body)) != ["probe_p1", "probe_p2"]:
+        raise BenchError(f"{DECK.name}: expected one zero setting of each loop gain probe")
+    include = f".include \"{header}\"\n.include \"{netlist}\"\n"
+    driven = f"{title}\n{include}{body}"
 
-    core = INSTANCE.sub(r"\1 core_vbn core_fp core_fn ota_rfc_core", body)
-    extra = ""
-    if not CORE.search(netlist.read_text()):
-        found = CORE.search(SCHEMATIC.read_text())
-        if not found:
-            raise BenchError(f"{SCHEMATIC.name} holds no ota_rfc_core")
-        extra = found.group(0)
-    bare = f"{title}, without the feed-forward pair\n.include \"{header}\"\n" \
-           f".include \"{netlist}\"\n{extra}{core}"
-    return real, bare
+    held = PATH.sub(".param ffpath=0", body)
+    held = PROBE.sub(lambda found: f"set {found.group(1)} = "
+                     f"{crossovers[found.group(1)]:.6e}", held)
+    return driven, f"{title}, feed-forward path held\n{include}{held}"
 
 
-def figures(output):
+def figures(output, names=FIGURES):
     """The figures of the list that a run printed, each a finite number."""
     try:
-        return measure.printed_figures(output, FIGURES)
+        return measure.printed_figures(output, names)
     except measure.MeasurementError as error:
         raise BenchError(str(error)) from error
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, names=FIGURES):
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
@@ -63,12 +63,18 @@ def ngspice(folder, name, text):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {name}.sp")
-    return figures(done.stdout)
+    return figures(done.stdout, names)
 
 
 def renamed(name):
     base, _, unit = name.rpartition("_")
     return f"{base}_noff_{unit}"
+
+
+def share_pct(probe_db):
+    """Share of the loop gain at a crossover of the driven run that the path
+    carries, from the held run's loop gain there."""
+    return 100 * (1 - 10 ** (probe_db / 20))
 
 
 def main():
@@ -81,22 +87,24 @@ def main():
         return 2
 
     try:
-        real_deck, bare_deck = decks(DECK.read_text(), header, netlist)
-        real = ngspice(folder, "ota1_ac", real_deck)
-        bare = ngspice(folder, "ota1_ac_core", bare_deck)
+        text = DECK.read_text()
+        driven_deck, _ = decks(text, header, netlist, {"probe_p2": 0, "probe_p1": 0})
+        driven = ngspice(folder, "ota1_ac", driven_deck)
+        crossovers = {"probe_p2": driven["fc_p2_mhz"] * 1e6,
+                      "probe_p1": driven["fc_p1_mhz"] * 1e6}
+        _, held_deck = decks(text, header, netlist, crossovers)
+        held = ngspice(folder, "ota1_ac_held", held_deck, FIGURES + PROBES)
     except (BenchError, OSError) as failure:
         print(f"feedforward: {failure}", file=sys.stderr)
         return 1
-    if real["ugf_mhz"] <= 0:
-        print("feedforward: no open-loop UGF", file=sys.stderr)
-        return 1
 
     for name in FIGURES:
-        print(f"{name} = {real[name]:.6g}")
+        print(f"{name} = {driven[name]:.6g}")
     for name in FIGURES:
-        print(f"{renamed(name)} = {bare[name]:.6g}")
-    print(f"ff_share_pct = {100 * (1 - bare['ugf_mhz'] / real['ugf_mhz']):.3f}")
-    print(f"ff_pm_gain_deg = {real['pm_deg'] - bare['pm_deg']:.3f}")
+        print(f"{renamed(name)} = {held[name]:.6g}")
+    print(f"ff_pm_gain_deg = {driven['pm_deg'] - held['pm_deg']:.3f}")
+    print(f"ff_share_pct = {share_pct(held['t_probe_p2_db']):.3f}")
+    print(f"ff_share_p1_pct = {share_pct(held['t_probe_p1_db']):.3f}")
     return 0
 
 

@@ -51,47 +51,49 @@ TAP_WIDTH  = 0.60
 ROW_GAP    = 1.70
 WELL_GAP   = 3.00
 
-PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbcm", "ib", "vdd", "vss"]
+PORTS = ["inp", "inn", "fip", "fin", "outp", "outn", "cmc", "vbcm", "ib", "vdd", "vss"]
 
 # ----------------------------------------------------------------------------
 # matched rows
 # ----------------------------------------------------------------------------
 # Each device is two half-width units placed mirror-wise about the centre
 # line, so every centroid lies on that line. Dummies close both ends.
-INPUT_UNIT  = ("n", 6, 0.5, 1)
-MIRROR_UNIT = ("p", 5, 0.5, 1)
-INPUT_HALF  = ["XM17", "XM6", "XM3", "XM5", "XM4", "XM18"]
+INPUT_UNIT  = ("n", 4,  0.5, 1)
+PATH_UNIT   = ("n", 24, 0.5, 6)
+MIRROR_UNIT = ("p", 5,  2.5, 1)
+INPUT_HALF  = ["XM17", "XM18", "XM6", "XM3", "XM5", "XM4"]
 MIRROR_HALF = ["XM8a", "XM10a", "XM8b", "XM9", "XM7", "XM10b", "XM8c", "XM10c"]
 
-# drain, gate, source
+# unit, drain, gate, source
 UNITS = {
-    "XM3":   ("fn", "inp", "tail"),
-    "XM4":   ("dp", "inp", "tail"),
-    "XM5":   ("dn", "inn", "tail"),
-    "XM6":   ("fp", "inn", "tail"),
-    "XM17":  ("fn", "inp", "ffs"),
-    "XM18":  ("fp", "inn", "ffs"),
-    "XM7":   ("dp", "dp", "vdd"),
-    "XM8a":  ("fp", "dp", "vdd"),
-    "XM8b":  ("fp", "dp", "vdd"),
-    "XM8c":  ("fp", "dp", "vdd"),
-    "XM9":   ("dn", "dn", "vdd"),
-    "XM10a": ("fn", "dn", "vdd"),
-    "XM10b": ("fn", "dn", "vdd"),
-    "XM10c": ("fn", "dn", "vdd"),
+    "XM3":   (INPUT_UNIT,  "fn",  "inp", "tail"),
+    "XM4":   (INPUT_UNIT,  "dp",  "inp", "tail"),
+    "XM5":   (INPUT_UNIT,  "dn",  "inn", "tail"),
+    "XM6":   (INPUT_UNIT,  "fp",  "inn", "tail"),
+    "XM17":  (PATH_UNIT,   "fcn", "fip", "ffs"),
+    "XM18":  (PATH_UNIT,   "fcp", "fin", "ffs"),
+    "XM7":   (MIRROR_UNIT, "dp",  "dp",  "vdd"),
+    "XM8a":  (MIRROR_UNIT, "fp",  "dp",  "vdd"),
+    "XM8b":  (MIRROR_UNIT, "fp",  "dp",  "vdd"),
+    "XM8c":  (MIRROR_UNIT, "fp",  "dp",  "vdd"),
+    "XM9":   (MIRROR_UNIT, "dn",  "dn",  "vdd"),
+    "XM10a": (MIRROR_UNIT, "fn",  "dn",  "vdd"),
+    "XM10b": (MIRROR_UNIT, "fn",  "dn",  "vdd"),
+    "XM10c": (MIRROR_UNIT, "fn",  "dn",  "vdd"),
 }
 
 # ----------------------------------------------------------------------------
 # other rows: name, type, w, l, fingers, drain, gate, source
 # ----------------------------------------------------------------------------
 # Finger counts keep the wide devices 4 to 5.5 um tall, so their tracks run
-# over the strips as in the matched rows.
+# over the strips as in the matched rows. XMt is split in two halves either
+# side of XM19, which keeps the row symmetric.
 CASCODE_N = [
-    ("XM15", "n", 20,  1.0, 4, "sp",   "cmc",  "vss"),
-    ("XM13", "n", 16,  0.8, 4, "outp", "vbnc", "sp"),
-    ("XMt",  "n", 22,  1.0, 4, "tail", "vbn",  "vss"),
-    ("XM14", "n", 16,  0.8, 4, "outn", "vbnc", "sn"),
-    ("XM16", "n", 20,  1.0, 4, "sn",   "cmc",  "vss"),
+    ("XM13", "n", 16,  0.8, 4, "outp", "vbnc", "fcp"),
+    ("XMt",  "n", 5.5, 1.0, 1, "tail", "vbn",  "vss"),
+    ("XM19", "n", 12,  1.0, 3, "ffs",  "cmc",  "vss"),
+    ("XMt",  "n", 5.5, 1.0, 1, "tail", "vbn",  "vss"),
+    ("XM14", "n", 16,  0.8, 4, "outn", "vbnc", "fcn"),
 ]
 
 CASCODE_P = [
@@ -102,10 +104,8 @@ CASCODE_P = [
 BIAS_N = [
     ("XMb2", "n", 2,   1.0, 1, "vbn",  "vbn",  "vss"),
     ("XMb7", "n", 2,   1.0, 1, "vbpc", "vbn",  "vss"),
-    ("XM19", "n", 4,   1.0, 1, "ffs",  "vbn",  "vss"),
-    ("XMb6", "n", 4,   1.0, 1, "vbcm", "vbcm", "vss"),
-    ("XMb9", "n", 1,   1.0, 1, "vbcm", "vbcm", "vss"),
-    ("XMb4", "n", 1,   3.0, 1, "vbnc", "vbnc", "vss"),
+    ("XMb6", "n", 2,   1.0, 1, "vbcm", "vbcm", "vss"),
+    ("XMb4", "n", 1,   1.5, 1, "vbnc", "vbnc", "ffs"),
 ]
 
 BIAS_P = [
@@ -119,8 +119,8 @@ BIAS_P = [
 # ----------------------------------------------------------------------------
 # channel columns on Metal3, inner to outer
 # ----------------------------------------------------------------------------
-LEFT  = ["fp", "dp", "outp", "inp", "tail", "vss", "vbn", "vbcm", "ib"]
-RIGHT = ["fn", "dn", "outn", "inn", "ffs", "vdd", "vbnc", "vbpc", "cmc"]
+LEFT  = ["fp", "dp", "outp", "fcp", "inp", "tail", "fip", "vss", "vbn", "vbcm", "ib"]
+RIGHT = ["fn", "dn", "outn", "fcn", "inn", "ffs", "fin", "vdd", "vbnc", "vbpc", "cmc"]
 
 
 def snap(value):
@@ -242,8 +242,8 @@ def gate_contacts(top, device):
 class Row:
     """Devices side by side, with a Metal2 track for each net of the row."""
 
-    def __init__(self, y, below=False):
-        self.y, self.below = snap(y), below
+    def __init__(self, y):
+        self.y = snap(y)
         self.devices = []
         self.tracks = {}
         self.gate_tracks = {}
@@ -257,16 +257,14 @@ class Row:
         self.x0 = self.devices[0].x0
         self.x1 = self.devices[-1].x1
 
-    def assign(self, strip_nets, gate_nets):
-        """Strip tracks run over the strips, or under the row for short devices."""
-        if self.below:
-            for k, net in enumerate(strip_nets):
-                self.tracks[net] = snap(self.y - 0.70 - TRACK_STEP * k)
-        else:
-            lowest = min(d.height for d in self.devices)
-            step = (lowest - 0.8) / max(len(strip_nets) - 1, 1)
-            for k, net in enumerate(strip_nets):
-                self.tracks[net] = snap(self.y + 0.4 + step * k)
+    def assign(self, strip_nets, gate_nets, under=()):
+        """Strip tracks run over the strips, and those in under below the row."""
+        lowest = min(d.height for d in self.devices)
+        step = (lowest - 0.8) / max(len(strip_nets) - 1, 1)
+        for k, net in enumerate(strip_nets):
+            self.tracks[net] = snap(self.y + 0.4 + step * k)
+        for k, net in enumerate(under):
+            self.tracks[net] = snap(self.y - 0.70 - TRACK_STEP * k)
         tallest = max(d.height for d in self.devices)
         for k, net in enumerate(gate_nets):
             self.gate_tracks[net] = snap(self.y + tallest + 1.0 + TRACK_STEP * k)
@@ -325,12 +323,13 @@ def row_taps(top, row, net, substrate):
 # ----------------------------------------------------------------------------
 # layout
 # ----------------------------------------------------------------------------
-def matched(half, unit, dummy_net):
-    name = device_name(*unit)
-    entries = [(name, (dummy_net,) * 3, False)]
-    entries += [(name, UNITS[device], False) for device in half]
-    entries += [(name, UNITS[device], True) for device in reversed(half)]
-    entries += [(name, (dummy_net,) * 3, True)]
+def matched(half, dummy_unit, dummy_net):
+    dummy = device_name(*dummy_unit)
+    entries = [(dummy, (dummy_net,) * 3, False)]
+    entries += [(device_name(*UNITS[device][0]), UNITS[device][1:], False) for device in half]
+    entries += [(device_name(*UNITS[device][0]), UNITS[device][1:], True)
+                for device in reversed(half)]
+    entries += [(dummy, (dummy_net,) * 3, True)]
     return entries
 
 
@@ -344,24 +343,29 @@ def plain(group, mirrored=False):
 
 def build():
     OUT.mkdir(parents=True, exist_ok=True)
-    variants = {INPUT_UNIT, MIRROR_UNIT}
+    variants = {unit for unit, *_ in UNITS.values()}
     for group in (CASCODE_N, CASCODE_P, BIAS_N, BIAS_P):
         variants |= {(kind, w, l, fingers) for _, kind, w, l, fingers, *_ in group}
     cells = pcells(sorted(variants))
     top = gdstk.Cell("ota_rfc")
 
     # rows, bottom to top
-    bias_n = Row(5.0, below=True)
+    bias_n = Row(5.0)
     bias_n.place(top, cells, plain(BIAS_N))
-    bias_n.assign(["vss", "vbn", "vbpc", "ffs", "vbcm", "vbnc"], ["vbn", "vbcm", "vbnc"])
+    bias_n.assign([], ["vbn", "vbcm", "vbnc"],
+                  under=["vss", "vbn", "vbpc", "ffs", "vbcm", "vbnc"])
 
     cascode_n = Row(stacked(bias_n))
     cascode_n.place(top, cells, plain(CASCODE_N, mirrored=True))
-    cascode_n.assign(["vss", "sp", "outp", "tail", "outn", "sn"], ["cmc", "vbnc", "vbn"])
+    cascode_n.assign(["vss", "fcp", "outp", "tail", "ffs", "outn", "fcn"],
+                     ["cmc", "vbnc", "vbn"])
 
-    inputs = Row(stacked(cascode_n))
+    # The 4 um units leave room for five tracks over the strips, so the
+    # path pair's nets and the dummies' vss run under the row.
+    inputs = Row(stacked(cascode_n, tracks_under=4))
     inputs.place(top, cells, matched(INPUT_HALF, INPUT_UNIT, "vss"))
-    inputs.assign(["vss", "tail", "fn", "dp", "dn", "fp", "ffs"], ["inp", "inn", "vss"])
+    inputs.assign(["tail", "fn", "dp", "dn", "fp"], ["inp", "inn", "fip", "fin", "vss"],
+                  under=["ffs", "fcn", "fcp", "vss"])
 
     mirror = Row(inputs.top() + WELL_GAP)
     mirror.place(top, cells, matched(MIRROR_HALF, MIRROR_UNIT, "vdd"))
@@ -371,9 +375,9 @@ def build():
     cascode_p.place(top, cells, plain(CASCODE_P, mirrored=True))
     cascode_p.assign(["vdd", "fp", "outp", "outn", "fn"], ["vbpc"])
 
-    bias_p = Row(stacked(cascode_p, tracks_under=6), below=True)
+    bias_p = Row(stacked(cascode_p, tracks_under=6))
     bias_p.place(top, cells, plain(BIAS_P))
-    bias_p.assign(["vdd", "ib", "vbn", "vbnc", "vbcm", "vbpc"], ["ib", "vbpc"])
+    bias_p.assign([], ["ib", "vbpc"], under=["vdd", "ib", "vbn", "vbnc", "vbcm", "vbpc"])
 
     n_rows = [bias_n, cascode_n, inputs]
     p_rows = [mirror, cascode_p, bias_p]
@@ -436,7 +440,7 @@ def picture(top, path):
 
     shades = [(NWELL, "#d8d8a0", 0.35), (ACTIV, "#40a040", 0.6), (GATPOLY, "#d03030", 0.7),
               (METAL1, "#3050c0", 0.45), (METAL2, "#b050c0", 0.35), (METAL3, "#30b0b0", 0.5)]
-    figure, axes = plt.subplots(figsize=(6, 7), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 5.5), dpi=100)
     for layer, colour, alpha in shades:
         for polygon in top.get_polygons(layer=layer[0], datatype=layer[1]):
             axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,

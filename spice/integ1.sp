@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * OTA and common-mode loop
 * ----------------------------------------------------------------------------
-Xota   snsp snsn x1p x1n cmc vbcm ib vdd vss ota_rfc
+Xota   snsp snsn snsp snsn x1p x1n cmc vbcm ib vdd vss ota_rfc
 Xcmfb  x1p x1n cmc vcm vbcm p1 p1b p2 p2b rst rstb vdd vss cmfb_sc
 
 * ----------------------------------------------------------------------------
@@ -21,9 +21,11 @@ XCrn   dacn snsn  cap_cmim w=5.05u l=5.05u
 * ----------------------------------------------------------------------------
 * auto-zero switches, p1
 * ----------------------------------------------------------------------------
-* 4u/8u keeps the unity-gain loop pole with 2.4 pF of sense node above 50 MHz
-XSazp  x1n snsp   p1 p1b vdd vss tgate wn=4u wp=8u
-XSazn  x1p snsn   p1 p1b vdd vss tgate wn=4u wp=8u
+* The switch resistance against the series of the 2 pF load and the sense
+* node is a pole of the unity-gain p1 loop. 16u/32u puts it near 380 MHz at
+* slow, ten times the p1 crossover.
+XSazp  x1n snsp   p1 p1b vdd vss tgate wn=16u wp=32u
+XSazn  x1p snsn   p1 p1b vdd vss tgate wn=16u wp=32u
 
 * ----------------------------------------------------------------------------
 * integrating capacitors, 1.5 pF, switched on both plates
