@@ -14,11 +14,9 @@ vrst  rstn  0  pwl(0 0 300n 0 301n {vdd})
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
-xdut  clk rstn p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb vdd 0  clockgen
+xdut  clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0  clockgen
 cp1   p1    0  0.4p
 cp1b  p1b   0  0.4p
-cp1e  p1e   0  0.4p
-cp1eb p1eb  0  0.4p
 cp2   p2    0  0.4p
 cp2b  p2b   0  0.4p
 cp2e  p2e   0  0.4p
@@ -31,7 +29,7 @@ crstb rstb  0  0.3p
 * fast corner.
 .option method=gear reltol=1e-4 rshunt=1e12
 .tran 0.05n 900n
-.save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(lat) v(rst) v(rstb) i(vdd)
+.save v(vdd) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p2e) v(p2eb) v(lat) v(rst) v(rstb) i(vdd)
 
 .control
 run
@@ -43,31 +41,25 @@ let vhigh = v(vdd)[0]*0.9
 meas tran tp1f  when v(p1)=vmid  fall=1 td=600n
 meas tran tp2r  when v(p2)=vmid  rise=1 td=600n
 meas tran tp2er when v(p2e)=vmid rise=1 td=600n
-meas tran tp1ef when v(p1e)=vmid fall=1 td=600n
 meas tran tp2f  when v(p2)=vmid  fall=1 td=600n
 meas tran tp1r  when v(p1)=vmid  rise=1 td=600n
-meas tran tp1er when v(p1e)=vmid rise=1 td=600n
 meas tran tp2ef when v(p2e)=vmid fall=1 td=600n
 meas tran tlatr when v(lat)=vmid rise=1 td=600n
 meas tran tlatf when v(lat)=vmid fall=1 td=600n
 let p1f_p2er_ns = (tp2er - tp1f)*1e9
-let p2f_p1er_ns = (tp1er - tp2f)*1e9
 let gap12_ns = (tp2r - tp1f)*1e9
 let gap21_ns = (tp1r - tp2f)*1e9
-let early_lead_ns = (tp1f - tp1ef)*1e9
 let early_lead2_ns = (tp2f - tp2ef)*1e9
 let lat_after_p1_ns = (tlatr - tp1f)*1e9
 let lat_before_p2f_ns = (tp2f - tlatf)*1e9
-print p1f_p2er_ns p2f_p1er_ns gap12_ns gap21_ns early_lead_ns early_lead2_ns lat_after_p1_ns lat_before_p2f_ns
+print p1f_p2er_ns gap12_ns gap21_ns early_lead2_ns lat_after_p1_ns lat_before_p2f_ns
 
 * complement alignment and edges
 meas tran tp1bf when v(p1b)=vmid fall=1 td=600n
 meas tran tp1br when v(p1b)=vmid rise=1 td=600n
-meas tran tp1ebf when v(p1eb)=vmid fall=1 td=600n
 meas tran tp2br when v(p2b)=vmid rise=1 td=600n
 let skew_p1r_ns = (tp1bf - tp1r)*1e9
 let skew_p1f_ns = (tp1br - tp1f)*1e9
-let skew_p1er_ns = (tp1ebf - tp1er)*1e9
 let skew_p2f_ns = (tp2br - tp2f)*1e9
 meas tran tr1 when v(p1)=vlow rise=1 td=600n
 meas tran tr9 when v(p1)=vhigh rise=1 td=600n
@@ -75,7 +67,7 @@ meas tran tf9 when v(p1b)=vhigh fall=1 td=600n
 meas tran tf1 when v(p1b)=vlow fall=1 td=600n
 let p1_rise_ns = (tr9 - tr1)*1e9
 let p1b_fall_ns = (tf1 - tf9)*1e9
-print skew_p1r_ns skew_p1f_ns skew_p1er_ns skew_p2f_ns p1_rise_ns p1b_fall_ns
+print skew_p1r_ns skew_p1f_ns skew_p2f_ns p1_rise_ns p1b_fall_ns
 
 * reset skew and supply power
 meas tran trstf when v(rst)=vmid fall=1
@@ -85,10 +77,9 @@ meas tran idd avg i(vdd) from=450n to=850n
 let power_mw = -idd*v(vdd)[0]*1e3
 print rst_skew_ns power_mw
 
-* rising skew of early and late phases
-let rise_e1_ns = (tp1er - tp1r)*1e9
+* rising skew of the early and late phase 2
 let rise_e2_ns = (tp2er - tp2r)*1e9
-print rise_e1_ns rise_e2_ns
+print rise_e2_ns
 
 * simulator effort
 rusage totiter traniter tranpoints trantime time

@@ -26,11 +26,9 @@ bn    inns  0     v = v(vdd)/2 - v(vd)/2
 * ----------------------------------------------------------------------------
 * Clocks, comparator and bit register
 * ----------------------------------------------------------------------------
-xclk  clk rstn p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb vdd 0  clockgen
+xclk  clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0  clockgen
 cp1   p1    0     0.4p
 cp1b  p1b   0     0.4p
-cp1e  p1e   0     0.4p
-cp1eb p1eb  0     0.4p
 cp2   p2    0     0.4p
 cp2b  p2b   0     0.4p
 cp2e  p2e   0     0.4p

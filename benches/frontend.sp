@@ -32,7 +32,7 @@ Rref   vdd   iref  10meg
 * ----------------------------------------------------------------------------
 * clocks, bias and excitation
 * ----------------------------------------------------------------------------
-Xclk   clk rstn p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb vdd 0 clockgen
+Xclk   clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0 clockgen
 Xbias  iref vcm ib1 ib2 vdd 0 bias
 Rib2   ib2   vdd   100k
 Xexc   0 p2 exp exn vdd 0 drivers
@@ -53,7 +53,7 @@ Xdac1  bs p2 dac1p dac1n vdd 0 drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u
 * ----------------------------------------------------------------------------
 * first integrator and sensor at rest
 * ----------------------------------------------------------------------------
-Xint1  snsp snsn x1p x1n dac1p dac1n vcm ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb
+Xint1  snsp snsn x1p x1n dac1p dac1n vcm ib1 p1 p1b p2 p2b p2e p2eb
 +      rst rstb vdd 0 integ1
 Xsens  exp exn snsp snsn sensor dc={dcfs*39f}
 
@@ -64,8 +64,6 @@ XWp1   p1    0 cparasitic c=60f
 XWp1b  p1b   0 cparasitic c=60f
 XWp2   p2    0 cparasitic c=60f
 XWp2b  p2b   0 cparasitic c=60f
-XWp1e  p1e   0 cparasitic c=40f
-XWp1eb p1eb  0 cparasitic c=40f
 XWp2e  p2e   0 cparasitic c=40f
 XWp2eb p2eb  0 cparasitic c=40f
 XWvcm  vcm   0 cparasitic c=50f

@@ -25,7 +25,7 @@ Rnin   nin  0  1k noisy=0
 * ----------------------------------------------------------------------------
 * p1 copy: auto-zero, EXP low and EXN high
 * ----------------------------------------------------------------------------
-Xia    snap snan xap xan lo hi vcma ib1a hi lo hi lo lo hi lo hi lo hi vdd 0 integ1
+Xia    snap snan xap xan lo hi vcma ib1a hi lo lo hi lo hi lo hi vdd 0 integ1
 Xsa    lo hi snap snan sensor
 
 * ----------------------------------------------------------------------------
@@ -33,17 +33,21 @@ Xsa    lo hi snap snan sensor
 * ----------------------------------------------------------------------------
 * The 1 Gohm resistors only set the floating virtual grounds at DC and are
 * noiseless, so they add nothing to the integrated figure.
-Xib    snbp snbn xbp xbn hi lo vcmb ib1b lo hi lo hi hi lo hi lo lo hi vdd 0 integ1
+Xib    snbp snbn xbp xbn hi lo vcmb ib1b lo hi hi lo hi lo lo hi vdd 0 integ1
 Xsb    hi lo snbp snbn sensor
 
 * ----------------------------------------------------------------------------
 * common-mode level at DC
 * ----------------------------------------------------------------------------
 * The switched-capacitor CMFB has no DC path, so each cmc gets its level
-* through 1 Gohm from a copy of the CM loop, out of the loop above 1 kHz.
-Bcma   cmda 0 v=v(xia.vbcm)+v(xap)+v(xan)-2*v(vcma)
+* through 1 Gohm from a copy of the CM loop, out of the loop above 1 kHz. The
+* copy holds the output common mode at the settled level of the real CMFB in
+* that phase when the caller gives it, and at vcm otherwise.
+.param cm_target_p1 = 0
+.param cm_target_p2 = 0
+Bcma   cmda 0 v=v(xia.vbcm)+20*(v(xap)+v(xan)-2*({cm_target_p1} > 0 ? {cm_target_p1} : v(vcma)))
 Rcma   cmda xia.cmc 1g noisy=0
-Bcmb   cmdb 0 v=v(xib.vbcm)+v(xbp)+v(xbn)-2*v(vcmb)
+Bcmb   cmdb 0 v=v(xib.vbcm)+20*(v(xbp)+v(xbn)-2*({cm_target_p2} > 0 ? {cm_target_p2} : v(vcmb)))
 Rcmb   cmdb xib.cmc 1g noisy=0
 Rfbp   xbn  snbp 1g noisy=0
 Rfbn   xbp  snbn 1g noisy=0
@@ -52,7 +56,11 @@ Rfbn   xbp  snbn 1g noisy=0
 
 .control
 op
-print v(xap) v(xan) v(snap) v(xbp) v(xbn) v(snbp)
+let cm_out_p1_v = (v(xap)+v(xan))/2
+let cmc_p1_v = v(xia.cmc)
+let cm_out_p2_v = (v(xbp)+v(xbn))/2
+let cmc_p2_v = v(xib.cmc)
+print cm_out_p1_v cmc_p1_v cm_out_p2_v cmc_p2_v
 noise v(snap,snan) Vnin dec 20 100k 10g
 setplot noise2
 let vn_p1_uv = onoise_total*1e6

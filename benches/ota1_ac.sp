@@ -98,8 +98,11 @@ R6    bp   vcm  1G
 R7    s2p  vcm  1G
 R8    s2n  vcm  1G
 * cmc has no DC path in any phase. Its level comes through 1 Gohm from a
-* copy of the CM loop, which is out of the loop above a few kHz.
-Bcm   cmdc 0    v=v(vbcm)+v(outp)+v(outn)-2*v(vcm)
+* copy of the CM loop that holds the output common mode at v(cmt), out of the
+* loop above a few kHz. cmt is vdd/2 unless the caller gives the settled
+* levels of the real CMFB in each phase.
+Vcmt  cmt  0    {vdd/2}
+Bcm   cmdc 0    v=v(vbcm)+20*(v(outp)+v(outn)-2*v(cmt))
 R9    cmc  cmdc 1G
 
 * ----------------------------------------------------------------------------
@@ -117,6 +120,8 @@ R9    cmc  cmdc 1G
 op
 let supply = v(vdd)
 set high = $&supply
+let idd = -1e6*i(vdd)
+set idd = $&idd
 set found = 1
 set found_cm = 1
 set pm = 180
@@ -127,6 +132,11 @@ set gap_peak = 0
 * of another run
 set probe_p2 = 0
 set probe_p1 = 0
+
+* output common-mode targets, set by the caller to the settled levels of the
+* real CMFB
+set cm_target_p2 = 0
+set cm_target_p1 = 0
 
 * phase 2 is p2, 1 is p1 (auto-zero) and 0 the gap
 foreach phase 2 1 0
@@ -149,6 +159,13 @@ foreach phase 2 1 0
     alter vp2eb dc = $high
   end
 
+  if ($phase eq 2) and ($cm_target_p2 gt 0)
+    alter vcmt dc = $cm_target_p2
+  end
+  if ($phase eq 1) and ($cm_target_p1 gt 0)
+    alter vcmt dc = $cm_target_p1
+  end
+
   op
   if abs(v(outp)+v(outn)-2*v(vcm)) gt 0.2
     set found = 0
@@ -157,6 +174,16 @@ foreach phase 2 1 0
   if $phase eq 1
     let vaz = 1e6*(v(sp)-v(sn))
     set vaz = $&vaz
+  end
+  let cm_out = (v(outp)+v(outn))/2
+  let cm_gate = v(cmc)
+  if $phase eq 2
+    set cm_out_p2 = $&cm_out
+    set cmc_p2 = $&cm_gate
+  end
+  if $phase eq 1
+    set cm_out_p1 = $&cm_out
+    set cmc_p1 = $&cm_gate
   end
 
   * voltage injection
@@ -293,6 +320,11 @@ if $found
   echo f_net_mhz = $f_net
   echo r_az_ohm = $r_az
   echo vaz_p1_uv = $vaz
+  echo idd_ua = $idd
+  echo cm_out_p1_v = $cm_out_p1
+  echo cmc_p1_v = $cmc_p1
+  echo cm_out_p2_v = $cm_out_p2
+  echo cmc_p2_v = $cmc_p2
 end
 if $found_cm
   echo cm_pm_deg = $cm_pm

@@ -52,12 +52,16 @@ Port        Direction  Function
 clk         input      2.5 MHz bit clock
 rst_n       input      active low, asserted asynchronously, clears every register
 bs          input      bitstream, sampled on the rising edge
-word[23:0]  output     sinc3 sum of the last 750 bits, 0 to 15,625,000
-valid       output     high for one clock with each word, every 250 clocks
+word[23:0]  output     sinc3 sum of the last 748 bits, 0 to 15,625,000
+valid       output     high for one clock with each settled word, every 250 clocks
 ==========  =========  =====================================================
 
 A steady density D reads D x 250^3, so all ones read 15,625,000 and no
-register overflows at either end of the range.
+register overflows at either end of the range. After reset the first three
+words hold fewer than 748 bits and are not flagged. valid first rises on the
+1000th rising clock edge after rst_n is released (the first edge with rst_n
+high counts as 1), with the sinc3 of the bits sampled on edges 250 to 997,
+about 400 us after release.
 
 3 Operating conditions
 ======================
@@ -138,14 +142,14 @@ The table below lists the blocks, one hand-written SPICE subcircuit each.
 ===========  ==========================================================  ===========
 Cell         Function                                                    Transistors
 ===========  ==========================================================  ===========
-ota_rfc      recycling folded cascode, quadruplet, K = 3, FF pair        32
+ota_rfc      recycling folded cascode, quadruplet, K = 3, FF path        29
 cmfb_sc      switched-capacitor CMFB with a reset state                  22
 integ1       CDS integrator, Cint1 1.5 pF, Cref1 39.06 fF, 2 pF loads    76
 ota_fc       folded cascode, 120 uA                                      18
 integ2       bottom-plate integrator, Cs2 200 fF, Ci2 400 fF             52
 comparator   StrongARM latch and NAND SR latch                           27
 bitreg       rising-edge register, cleared by RST_N                      15
-clockgen     non-overlapping phases, early phases, lat, reset buffers    66
+clockgen     non-overlapping phases, p2e, lat, reset buffers             58
 drivers      q = d XOR ph between the rails, excitation and DAC1         20
 platemux     q = ph ? a : b between the rails, DAC2                      28
 bias         IREF mirrors (20 and 10 uA), VCM divider with decoupling    16
@@ -168,25 +172,51 @@ sections 6.1 to 6.4 name the ``signoff sim`` runs that first gave them.
 6.1 First-integrator OTA
 ------------------------
 
-The OTA1 figures are read on the drawn and extracted ota_rfc in the integ1
-network (p2, p1 and gap configurations) by the ``ota1_ac`` bench, which runs
-the same deck a second time on the schematic core without the feed-forward
-pair. The pair's share is the part of the UGF with the p2 load that it
-carries, and it compares the extracted OTA with the schematic core.
+ota_rfc is a recycling folded cascode with an NMOS input quadruplet at
+12.5 uA a device and K = 3 PMOS mirrors of 10u/2.5u. A feed-forward pair
+(XM17, XM18, 48u/0.5u in weak inversion) drives the outputs through NMOS
+cascodes of its own, bypassing the mirror and folding nodes, and its tail is
+the CMFB device. The long mirrors put the mirror pole near the loop
+crossovers, and the zero that the path adds holds the margin that this
+costs. The path's gates are the ports fip and fin, tied to inp and inn in
+integ1.
 
-==========================  ======  ======  ======  =========  =======
-Figure                      typ     slow    fast    slow_cold  Limit
-==========================  ======  ======  ======  =========  =======
-DC gain (dB)                80.4    78.8    81.2    81.1       >= 66
-UGF, p2 load (MHz)          64.5    54.2    76.6    62.5       >= 25
-Phase margin (deg)          68.8    63.5    72.0    66.7       >= 60
-CM margin (deg)             89.1    89.2    89.1    89.2       >= 45
-p2 loop crossover (MHz)     23.5    19.3    27.2    23.5
-p1 loop crossover (MHz)     44.0    34.9    52.6    43.0
-Without the pair: UGF       55.2    47.1    63.9    51.5
-Without the pair: margin    72.0    66.8    75.2    70.8
-Pair's share of UGF (%)     14.5    13.1    16.6    17.6       >= 8
-==========================  ======  ======  ======  =========  =======
+The ``ota1_ac`` bench reads the drawn and extracted ota_rfc in the integ1
+network (p2, p1 and gap configurations), once with the path's gates on the
+inputs and once with them held at the input common mode, on the same
+netlist. The margin is the lowest of the open loop with the p2 load and the
+p2, p1 and gap loops. The path's share is the part of the p2 loop gain at
+its crossover that the held run lacks. The p1 network pole is the auto-zero
+switch resistance against the series of the output load and the sense
+node.
+
+==============================  ======  ======  ======  =========  ========
+Figure                          typ     slow    fast    slow_cold  Limit
+==============================  ======  ======  ======  =========  ========
+DC gain (dB)                    75.5    73.8    75.7    77.1       >= 66
+UGF, p2 load (MHz)              36.0    29.8    43.1    35.6       >= 25
+Lowest margin (deg)             68.5    67.1    68.9    67.6       >= 60
+Open-loop margin (deg)          73.4    75.8    71.7    73.9
+p2 loop margin (deg)            70.1    67.1    71.7    68.7
+p1 loop margin (deg)            68.5    67.7    68.9    67.6
+CM margin (deg)                 89.1    89.2    89.0    89.2       >= 45
+p2 loop crossover (MHz)         16.4    13.7    19.0    16.8
+p1 loop crossover (MHz)         27.4    22.8    32.1    27.7
+p1 network pole (MHz)           721     381     1277    535        >= 300
+Path held: lowest margin (deg)  58.5    59.3    56.2    59.2
+Path held: UGF (MHz)            22.8    18.6    27.4    22.9
+Margin bought by the path       10.1    7.8     12.8    8.4        >= 3
+Path's share at p2 (%)          41.5    41.8    41.3    40.3       >= 8
+Path's share at p1 (%)          46.2    46.2    46.3    44.6
+==============================  ======  ======  ======  =========  ========
+
+The limits of 3 deg bought, 8 % share, 300 MHz and the 65 deg design target
+on the lowest margin are rows of the project's own. The figures come from
+``signoff sim signoff/enacel.toml ota1_ac --corner typ,slow,fast,slow_cold``
+on the commit that brought the path. With the path held the OTA would miss
+the locked 60 deg at every corner, so the path is part of its stability.
+The OTA draws 143.6 uA at typ (the first drawn OTA drew 243.1 uA), read from
+the operating point of the schematic.
 
 6.2 Second-integrator OTA
 -------------------------
@@ -214,13 +244,18 @@ refers each to charge (C_x for p1, Cint1 (1 - beta) for p2), and takes
 =====================  ======  ======  ======  =========  =======
 Figure                 typ     slow    fast    slow_cold  Limit
 =====================  ======  ======  ======  =========  =======
-Noise, estimate (aF)   5.24    6.63    4.21    4.94       <= 10
+Noise, estimate (aF)   3.83    4.81    3.09    3.69       <= 10
 =====================  ======  ======  ======  =========  =======
 
-These and the figures of section 6.4 come from ``signoff sim
-signoff/enacel.toml noise integ1 bias drivers dac2_timing clockgen
-comparator integ2_step --corner typ,slow,fast,slow_cold``, with the drawn
-OTA1 wherever a bench holds it.
+The noise and the integ1 figures of section 6.4 come from ``signoff sim
+signoff/enacel.toml integ1 noise --corner typ,slow,fast,slow_cold`` on the
+commit that brought the feed-forward path, with the drawn OTA1. The
+clockgen, DAC2 and integ2 figures come from ``signoff sim
+signoff/enacel.toml clockgen dac2_timing integ2_step --corner
+typ,slow,fast,slow_cold`` after the unused p1e outputs were removed, and the
+bias, driver and comparator figures from the same command on the first
+drawn OTA, whose blocks they do not hold. The first drawn OTA gave 4.21 to 6.63 aF. The share of each change (the
+OTA, the wider auto-zero switches) in the lower figure was not separated.
 
 6.4 First integrator, clocks and comparator
 -------------------------------------------
@@ -231,18 +266,18 @@ checkpointed segments, puts x1 = +-0.25 V on them and measures the leak over
 through 50 Ohm with 1 ns edges. The ``drivers`` bench loads EXP and EXN with
 2.34 pF and each DAC1 plate with Cref1 and 20 fF, and ``dac2_timing`` runs
 the clock generator, comparator, bit register and plate multiplexer on a bit
-pattern.
+pattern. ``integ2_step`` runs integ2 from the same clock generator and its
+DAC2 plates from the plate multiplexer, and reads a2 from the step per cycle.
 
 =================================  ======  ======  ======  =========  =========
 Figure                             typ     slow    fast    slow_cold  Limit
 =================================  ======  ======  ======  =========  =========
-integ1 retention per cycle         0.9997  0.9997  0.9996  0.9996     >= 0.999
-integ1 step overshoot, p1 (%)      3.41    7.51    1.82    5.40       <= 10
-integ1 step overshoot, p2 (%)      0.00    0.09    0.00    0.00       <= 10
+integ1 retention per cycle         0.9994  0.9995  0.9994  0.9995     >= 0.999
+integ1 step overshoot, p1 (%)      3.23    3.34    3.24    3.49       <= 10
+integ1 step overshoot, p2 (%)      3.27    4.19    2.99    3.63       <= 10
 p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
-p2 fall to p1e rise (ns)           3.69    4.77    2.86    4.44       >= 1
 gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
-gap p2 to p1 (ns)                  3.66    4.68    2.87    4.40       2 to 10
+gap p2 to p1 (ns)                  3.67    4.69    2.88    4.41       2 to 10
 comparator, 1 mV decision (ns)     0.57    0.89    0.38    0.64       <= 10
 EXP/EXN crossing skew (ns)         0.02    0.17    0.16    0.12       <= 0.5
 DAC1 to excitation crossing (ns)   0.04    0.36    0.28    0.21       <= 0.5
@@ -252,11 +287,12 @@ ota_rfc bias current (uA)          20.03   20.03   20.04   20.03      19 to 21
 ota_fc bias current (uA)           10.02   10.02   10.02   10.01      9.5 to 10.5
 bias mirror Vds - Vdsat (V)        0.128   0.116   0.129   0.194      >= 0.1
 bias cascode Vds - Vdsat (V)       0.232   0.168   0.272   0.127      >= 0.1
-integ2 gain a2                     0.4993  0.4991  0.4995  0.4992     0.49 to 0.51
+integ2 gain a2                     0.4993  0.4991  0.4994  0.4991     0.49 to 0.51
 =================================  ======  ======  ======  =========  =========
 
-The integ1 overshoot rose from under 4 % with the first OTA to 7.5 % at slow
-with the feed-forward pair, which raises the p1 loop's crossover. The DAC2
+With the feed-forward path the integ1 step overshoots by 3 to 4.2 % in both
+phases (7.5 % at slow in p1 with the earlier pair), and the retention is
+0.9994 to 0.9995 (0.9996 to 0.9997 before), from the lower OTA gain. The DAC2
 row counts the plate changes around each non-overlap gap over a bit pattern
 with changes and repeats, against two for the drive of the first circuit.
 
@@ -353,10 +389,12 @@ the same at dcfs=0).
 
 The OTA1 core (ota_rfc) is drawn by ``layout/ota_rfc.py`` and judged by
 ``signoff run signoff/ota_rfc.toml``: KLayout DRC with zero errors, LVS
-matching the schematic (36 devices and 20 nets after the split input and
+matching the schematic (36 devices and 22 nets after the split input and
 mirror devices are merged), capacitance-only extraction, and the open-loop
-gain of the extracted cell at every corner (80.5, 78.9, 81.3 and 81.2 dB at
-typ, slow, fast and slow_cold, against 66 dB). The cell is 3506 um2.
+gain of the extracted cell at every corner (75.7, 74.4, 75.9 and 77.2 dB at
+typ, slow, fast and slow_cold, against 66 dB). The quadruplet and the
+feed-forward pair share one row in common centroid with a dummy at each
+end, and the K mirrors another. The cell is 6105.5 um2.
 doc/plots/ota_rfc_layout.png shows it. Every bench of signoff/enacel.toml
 that holds ota_rfc simulates the extracted netlist.
 

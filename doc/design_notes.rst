@@ -51,6 +51,56 @@ lower at slow (70.28 and 64.75 deg). Drains on the outputs, tried first, cost
 ``signoff sim signoff/enacel.toml ota1_ac --corner typ,slow`` and the noise
 bench at slow, which ``ota1_ac`` now runs with and without the pair.
 
+Cause: with its own tail, the pair still landed on the folding nodes fn and
+fp beside XM3 and XM6. Its signal passed the folding and mirror poles with
+the direct path's, so it was a third input pair that added no zero, and it
+cost 3.2, 3.3, 3.2 and 4.1 deg of margin at typ, slow, fast and slow_cold
+(``ff_pm_gain_deg`` of the CI run of the model and decimator). The share row
+also compared the extracted OTA with the schematic core, so extraction
+counted as the pair's.
+Fix: in three steps, recorded below. Every attempt was a direct ngspice run
+of the ``ota1_ac`` deck as committed on a schematic variant of ota_rfc,
+with the path's gates driven and held, outside the project.
+
+* The p1 network was made faster first. The 4u/8u auto-zero switches
+  (1288 Ohm at slow) against the series of the 2 pF load and the sense node
+  put a pole at 103 MHz at slow in the unity-gain p1 loop, which set the
+  lowest margin at every corner (64.75 deg at slow). 16u/32u switches
+  (340 Ohm) move it to 381 MHz. ``ota1_ac`` prints this pole as
+  ``f_net_mhz``, from the switch resistance and the two capacitances read
+  at 1 MHz.
+* Attempt 1. The path (XM17, XM18) drives the outputs through NMOS cascodes
+  of its own, and its tail XM19 replaces the sinks as the CMFB device, so
+  the whole output-branch current runs through it at no extra supply
+  current. Its pair first sat in triode, because the cascode bias was the
+  old sinks' 1.39 V (49 dB of gain), and with two stacked diodes it was in
+  triode again at fast (54 dB), where the input common mode follows VDD/2.
+  The cascode gate now rides on the pair's common source through the diode
+  XMb4, which keeps about 0.3 V across the pair at every corner. With the
+  quadruplet at 25 uA a device and 0.5 um mirrors, the path cost 2.0 deg at
+  typ and 4.2 deg at slow, because the mirror and folding poles sat far
+  above the crossovers.
+* Attempt 2. The quadruplet at 12.5 uA a device (8u/0.5u) and the K mirrors
+  at 10u/2u bring the mirror pole near the crossovers, and a 64u/0.5u path
+  pair in weak inversion gives alpha of about 0.5. Lowest margin 69.3 to
+  70.5 deg with 3.4 to 8.3 deg bought, the thinnest at slow and slow_cold.
+* Attempt 3, the circuit as built. Mirrors at 10u/2.5u and a 48u/0.5u pair:
+  67.98 to 69.19 deg with 5.99 to 10.87 deg bought on the schematic. The
+  path carries about 40 % of the loop gain at the p2 crossover. The OTA
+  draws 143.6 uA at typ against 243.1 uA before (``idd_ua``).
+
+On the extracted cell (``signoff sim signoff/enacel.toml ota1_ac --corner
+typ,slow,fast,slow_cold`` on the commit that brought the path) the lowest
+margin is 67.1 deg at slow and 67.6 to 68.9 deg elsewhere, of which the path
+buys 7.8 to 12.8 deg, and the UGF with the p2 load is 29.8 to 43.1 MHz. With
+the path held the lowest margin is 56.2 to 59.3 deg, so the path is what keeps
+the OTA above the locked 60 deg. With the extracted OTA (``signoff sim
+signoff/enacel.toml integ1 noise --corner typ,slow,fast,slow_cold``) the
+integ1 step overshoot is 3.0 to 4.2 % (7.5 % before at slow in p1), the
+retention falls to 0.9994 to 0.9995 (0.9996 to 0.9997 before) with the
+lower gain, and the noise estimate is 3.09 to 4.81 aF (4.21 to 6.63 aF
+before).
+
 1.2 First integrator noise
 --------------------------
 
@@ -71,6 +121,14 @@ Fix: weaker diodes (vcn 1u/4u, vcp 1u/1.6u), about 0.5 V on the sinks.
 Cause: a DAC step of one sign every cycle drove x2 to 1.96 V differential in
 ``integ2_step``.
 Fix: the bench alternates the DAC sign and takes b2 from the alternating sum.
+
+Cause: ``integ2_step`` drove integ2's switch gates and DAC2 plates from ideal
+sources, so the a2 row never saw the real phases or the plate multiplexer.
+Fix: the bench runs integ2 from the clock generator (CLK and reset through
+50 Ohm with 1 ns edges) and its plates from platemux, fed by the comparator
+and bit register as in the modulator, on an alternating bit. a2 reads 0.4991
+to 0.4994 over the corners, as before, and each corner costs a few CPU
+minutes more.
 
 1.4 Digital blocks
 ------------------
@@ -177,6 +235,19 @@ Fix: one OTA instance whose phase levels the control block sets.
 Cause: ``onoise_total`` is an rms voltage, and the first post script took its
 square root a second time.
 Fix: read it as it is.
+
+Cause: the copy of the CM loop in ``ota1_ac`` and ``noise`` held the output
+common mode near vcm with a loop gain of 2, while the real switched-capacitor
+CMFB settles elsewhere and not alike in both phases. A 14-clock transient of
+integ1 under its real CMFB at typ settled at 1.6551 V late in p1 and 1.6436 V
+late in p2, and the AC deck sat 9.1 mV from it in p1.
+Fix: both benches first run 24 clocks of the integ1 fixture with no charge
+step, in checkpointed segments, and their CM copy (loop gain 20) then holds
+the output common mode at the settled level of each phase. The output common
+mode then agrees within 0.25 mV and cmc within 1.6 mV at typ (``signoff sim
+signoff/enacel.toml ota1_ac noise --corner typ``), with 0.2 mV of drift over
+the last four clocks. The transient adds about 2 CPU minutes to each run of
+either bench.
 
 2.3 Modulator run time
 ----------------------
@@ -484,16 +555,19 @@ The closest of the other figures are the integ1 p1 overshoot (8.4 % at ss,
 
 ``layout/ota_rfc.py`` draws the OTA1 core from the kit's nmosHV and pmosHV
 PCells, made one after another in a single KLayout process, and places and
-wires them with gdstk. Each of the six input devices (the quadruplet and the
-feed-forward pair) is split into two 6u/0.5u halves placed mirror-wise about
-the centre line, so every centroid lies on that line, with a dummy at each
-end of the row. The K = 3 mirrors follow the same scheme with 5u/0.5u halves.
-The sinks, NMOS cascodes and tail share one row, and the PMOS cascodes
-another, both mirrored about the centre line. Metal2 runs along the rows and
-Metal3 in the side channels, with the p-side nets on the left and the
-n-side nets on the right. The cell is 3506 um2, and ``signoff run
-signoff/ota_rfc.toml`` passes DRC, LVS (36 devices, 20 nets) and the
-extracted gain row.
+wires them with gdstk. The input row holds the quadruplet (4u/0.5u halves)
+in the centre and the feed-forward pair (24u/0.5u halves of six fingers)
+outside it, every device split into two halves placed mirror-wise about the
+centre line, so every centroid lies on that line, with a dummy at each end
+of the row. The K = 3 mirrors follow the same scheme with 5u/2.5u halves.
+The path's cascodes, its tail XM19 and the quadruplet tail (in two halves
+either side of XM19) share one row, and the PMOS cascodes another, both
+mirrored about the centre line. Metal2 runs along the rows and Metal3 in the
+side channels, with the p-side nets on the left and the n-side nets on the
+right. The cell is 6105.5 um2 (3506 um2 before the path, the long mirrors
+setting the width), and ``signoff run signoff/ota_rfc.toml`` passes DRC,
+LVS (36 devices, 22 nets), the extracted gain row (75.7, 74.4, 75.9 and
+77.2 dB at typ, slow, fast and slow_cold) and the planted fault.
 
 Cause: Magic read the PCells' layer 40/0 as a substrate cut, and the PCells
 left pSD gaps narrower than pSD.b between PMOS devices.
@@ -507,10 +581,10 @@ Extraction moves the OTA figures little. The UGF rises by 1 to 6 %, because
 the drawn four-finger devices share their drains and carry less junction
 capacitance than the single-finger defaults of the schematic, more than the
 wiring adds. The lowest phase margin falls by 1.2 to 2.1 deg, from the
-wiring on the folding and mirror nodes, whose tracks span three rows. The
-figures of the OTA without its feed-forward pair come from the schematic
-core in both cases, so the pair's share read on the drawn OTA (14 to 18 %)
-compares the extracted cell with the schematic core.
+wiring on the folding and mirror nodes, whose tracks span three rows. These
+two figures are of the first drawn cell. On the cell with the feed-forward
+path the lowest margin falls by 0.3 to 0.9 deg against its schematic, and
+the held-path figures come from the same extracted netlist.
 
 The extracted OTA makes the whole-circuit runs slower. One 10-clock segment
 at typ (segment 5 of the dcfs = 0 run, run again alone with ``ngspice -b``,

@@ -11,8 +11,13 @@ the plan, and the plan was changed to remove it. No limit was eased. The
 second group (S) was found by a later reading of the plan and was checked
 against the first-cut transistors. The third group (L) came from a reading of
 the first transistor circuit, with short simulations of the loop and the OTA.
-The group D was found by the design team in its own circuit, and the last
-group (M) in the model, its benches and the decimator's sequences.
+The group D was found by the design team in its own circuit, and the group M
+in the model, its benches and the decimator's sequences. The group N came
+from a review of the finished first version, which met every locked row,
+and the group P from a review of the plan for the feed-forward path and the
+modes, by reading and arithmetic, before any design work on them. P2 to P5
+belong to the modes, which are not built yet, and are listed here once
+fixed.
 
 The table gives each failing case, its severity, the fix, and the test or run
 that covers it.
@@ -65,8 +70,9 @@ that covers it.
      - minor
      - Early phases lead on their falling edge only, and every late and early
        pair keeps 1 ns or more.
-     - ``clockgen`` bench rows ``late_early_p1_p2e``, ``late_early_p2_p1e``,
-       ``gap_p1_p2`` and ``gap_p2_p1`` at every corner
+     - ``clockgen`` bench rows ``late_early_p1_p2e``, ``gap_p1_p2`` and
+       ``gap_p2_p1`` at every corner (``late_early_p2_p1e`` went with p1e,
+       see N7)
    * - R6
      - b2/a1 was 1.92 rather than 2.
      - minor
@@ -119,9 +125,9 @@ that covers it.
        signal reaches the outputs without passing the K mirrors and the
        sinks take none of it back. It carries 12 to 13 % of the UGF and
        lowers the noise, at the same supply current, for 2 deg of margin
-       (design notes, section 1.1).
-     - ``ota1_ac`` prints the figures of the OTA with and without the pair
-       at every corner, and the row ``ota_ff_share`` (8 % or more)
+       (design notes, section 1.1). This pair was replaced by the path of N1.
+     - ``ota1_ac`` prints the figures of the OTA with the path driven and
+       held at every corner, and the row ``ota_ff_share`` (8 % or more)
    * - L2
      - The bias mirrors sit at the edge of triode at slow (Vds - Vdsat of
        -0.024 to -0.040 V).
@@ -200,3 +206,96 @@ that covers it.
      - The test drives a known bit from the moment reset is asserted, and
        every decimator register is cleared asynchronously.
      - ``decimator_reset`` row ``logic_reset``
+   * - N1
+     - The feed-forward pair of ota_rfc landed on the folding nodes beside
+       XM3 and XM6, so it was a third input pair. It added no zero and cost
+       3.2 to 4.1 deg of margin at every corner.
+     - serious
+     - The path drives the outputs through NMOS cascodes of its own and its
+       tail is the CMFB device. Long K mirrors bring the mirror pole near
+       the crossovers and the path's zero holds the margin, at 143.6 uA
+       against 243.1 uA of supply (design notes, section 1.1).
+     - ``ota1_ac`` on the extracted OTA at every corner, rows
+       ``ota_ff_pm_gain`` (3 deg or more, 7.8 to 12.8 deg), ``ota_pm_all_loops``
+       (65 deg or more, 67.1 to 68.9 deg) and ``ota1_supply_current``
+   * - N2
+     - The share row compared the extracted OTA with the schematic core, so
+       extraction counted as the pair's.
+     - minor
+     - The path's gates are ports of ota_rfc (fip, fin), tied to the inputs
+       in integ1. ``ota1_ac`` runs one netlist twice, with the gates driven
+       and held at the input common mode through a 1 GOhm and 1 F low-pass,
+       and reads the share as the loop gain that the held run lacks at the
+       p2 and p1 crossovers.
+     - ``ota1_ac`` rows ``ota_ff_share`` (8 % or more, 40.3 to 41.8 %) and
+       ``ota_ff_pm_gain``; pytest ``tests/test_feedforward.py``
+   * - P1
+     - A path with alpha of 0.3 and its zero kept below the p1 crossover
+       cannot reach a 65 deg lowest margin with margin bought.
+     - serious
+     - Alpha of about 0.5 (the path takes the whole output-branch current
+       in weak inversion) with the mirror pole near the crossovers, and no
+       rule on the zero's place.
+     - ``ota1_ac`` with the path driven and held at every corner, and the
+       ``integ1`` step rows (3.0 to 4.2 % overshoot, extracted)
+   * - P6
+     - The auto-zero switch resistance against the series of the 2 pF load
+       and the sense node put a pole of about 103 MHz at slow into the
+       unity-gain p1 loop, which set the lowest margin at every size.
+     - serious
+     - 16u/32u auto-zero switches put that pole at 381 MHz at slow. Their
+       charge injection and capacitance are in the offset, noise and step
+       benches.
+     - ``ota1_ac`` figure ``f_net_mhz`` with row ``p1_network_pole`` (300 MHz
+       or more), and the ``offset``, ``noise`` and ``integ1`` rows
+   * - N4
+     - ``ota1_ac`` and ``noise`` set cmc through 1 GOhm from a copy of the CM
+       loop, so the operating point of the margins and the noise was the
+       bench's, not the switched-capacitor CMFB's. The settled transient's
+       output common mode differs between p1 and p2 by 11.5 mV, and the AC
+       bench lay 9.1 mV from it in p1 (typ).
+     - minor
+     - Both benches first run 24 clocks of integ1 under its real CMFB in
+       checkpointed segments, and their CM copy then holds the output common
+       mode at the settled level of each phase (loop gain 20).
+     - rows ``ota1_ac_cm_level``, ``ota1_ac_cmc_level``, ``noise_cm_level``
+       and ``noise_cmc_level`` (5 mV or less) at every corner, with the drift
+       over the last four clocks printed
+   * - N5
+     - The model's SNDR took out the record's mean before a symmetric Hann
+       window and counted bin 1 as noise. An out-of-band tone between bins
+       read 66 dB against 95 dB.
+     - minor
+     - A periodic Hann window on the raw record, with bins 0 and 1 left out
+       of the noise (``measure.sndr_hann_db``). The spectrum plot and the
+       budget's loop SQNR use it too.
+     - pytest ``tests/test_measure.py`` (off-bin tone, DC offset, ideal loop
+       record, clean sine), and the ``model_sndr`` rows at slow
+   * - N6
+     - After reset the decimator flagged its first three words valid though
+       they held fewer than 748 bits (all ones read 2,542,124, 12,957,877
+       and 15,624,999).
+     - minor
+     - A two-bit count of output words holds valid low until the fourth
+       word, on the 1000th clock after reset.
+     - ``decimator_bench`` (first valid word against the exact sinc3) and
+       ``decimator_reset`` (all ones after a third reset, first valid word on
+       clock 1000); pytest ``tests/test_logic.py`` runs both on the old
+       valid and expects them to fail
+   * - N3
+     - ``integ2_step`` drove integ2's switch gates and DAC2 plates from
+       ideal sources with no source impedance and no real edge.
+     - minor
+     - The bench drives integ2 from the real clockgen (CLK and reset through
+       50 Ohm, 1 ns edges) and its DAC2 plates from the real platemux, fed
+       by the comparator and bit register as in the modulator.
+     - ``integ2_step`` row ``integ2_gain`` at every corner (0.4991 to 0.4994)
+   * - N7
+     - The clock generator made p1e and p1eb, loaded with 40 fF each, and no
+       block used them.
+     - minor
+     - Their output stages, ports and wire loads are removed (8 devices, 60
+       equations of 2885). The row ``late_early_p2_p1e`` went with them,
+       since the pair it guarded no longer exists.
+     - ``clockgen`` and ``dac2_timing`` rows at every corner, and one
+       whole-circuit segment before and after (design notes, section 2.10)

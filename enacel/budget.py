@@ -162,11 +162,7 @@ def loop_sqnr(a1, a2, b2, amplitude_fs=0.7, count=16384, cycles=13):
     # u = 1 is the full DAC range, and full scale is half of it
     u = amplitude_fs * 0.5 * np.sin(2 * math.pi * cycles * np.arange(count) / count)
     v, _, _ = run_loop(u, a1, a2, b2)
-    spectrum = np.abs(np.fft.rfft(v * np.hanning(count))) ** 2
-    edge = int(kit.BAND * count / kit.F_CLK)
-    signal = spectrum[cycles - 2:cycles + 3].sum()
-    noise = spectrum[3:edge + 1].sum() - signal
-    return 10 * math.log10(signal / noise)
+    return measure.sndr_hann_db(v, kit.F_CLK, cycles, kit.BAND)
 
 
 # ----------------------------------------------------------------------------

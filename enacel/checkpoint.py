@@ -98,6 +98,16 @@ PLANS = {
         cycles=20,
         power=False,
         dcfs=0.0),
+    # the integ1 fixture with no charge step, for the settled CMFB levels
+    "cmfb": Plan(
+        fixture="benches/integ1.sp",
+        ends=(4, 14, 24),
+        first_counted=20,
+        first={**FROM_RESET, "inj_start": "0", "tinj": "1"},
+        later={**LATER, "inj_start": "0", "tinj": "1"},
+        cycles=4,
+        power=False,
+        dcfs=0.0),
 }
 
 
@@ -460,6 +470,49 @@ def integ1_figures(plan, chain):
             "overshoot_p2_pct": f"{100 * (p2_peak - p2_to) / (p2_to - p2_from):.3f}"}
 
 
+def cmfb_levels(folder, header, netlist):
+    """Output common mode and cmc of integ1 under its real CMFB, late in p1
+    and late in p2 of the last clock, and the output common mode's drift
+    over the clocks before it (V)."""
+    plan = PLANS["cmfb"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    chain = run_chain(folder, plan, header, netlist, plan.dcfs, "Enacel CMFB settling",
+                      WATCHED["cmfb"])
+    if chain is None:
+        raise measure.MeasurementError("the CMFB settling run stopped on every rung")
+    time, xap = chain.waves["v(xap)"]
+    common = (xap + chain.waves["v(xan)"][1]) / 2
+    cmc = chain.waves["v(xia.cmc)"][1]
+
+    last = plan.first_counted + plan.cycles
+    late_p2 = last * TCLK - LEAD
+    late_p1 = late_p2 - TCLK / 2
+    early = plan.first_counted * TCLK - LEAD
+    if early < time[0] or late_p2 > time[-1]:
+        raise measure.MeasurementError("the settling clocks lie outside the run")
+
+    def at(wave, instant):
+        return float(np.interp(instant, time, wave))
+
+    return {"cm_out_p1": at(common, late_p1), "cmc_p1": at(cmc, late_p1),
+            "cm_out_p2": at(common, late_p2), "cmc_p2": at(cmc, late_p2),
+            "cm_drift": at(common, late_p2) - at(common, early)}
+
+
+def cm_differences(bench, settled):
+    """Printed figures: the settled levels, and the largest difference (mV)
+    of the bench's output common mode and cmc from them over both phases."""
+    figures = {f"{name}_settled_v": f"{settled[name]:.6f}"
+               for name in ("cm_out_p1", "cmc_p1", "cm_out_p2", "cmc_p2")}
+    figures["cm_drift_mv"] = f"{settled['cm_drift'] * 1e3:.3f}"
+    for level in ("cm_out", "cmc"):
+        worst = max(abs(bench[f"{level}_{phase}_v"] - settled[f"{level}_{phase}"])
+                    for phase in ("p1", "p2"))
+        figures[f"{level}_diff_mv"] = f"{worst * 1e3:.3f}"
+    return figures
+
+
 def rung_figures(chain):
     """How many segments a chain ran, how many needed a rerun, and the
     highest rung that any used."""
@@ -471,13 +524,15 @@ def rung_figures(chain):
 WATCHED = {"modulator": ("v(bs)", "v(vsrc)", "i(vsup)", "i(vcr)"),
            "startup": ("v(bs)", "i(vcr)"),
            "offset": ("v(x1p)", "v(x1n)", "v(exp)", "i(vci)"),
-           "integ1": ("v(xap)", "v(xan)", "v(xbp)", "v(xbn)")}
+           "integ1": ("v(xap)", "v(xan)", "v(xbp)", "v(xbn)"),
+           "cmfb": ("v(xap)", "v(xan)", "v(xia.cmc)")}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    # the modulator plan runs from enacel.model_bench, beside the model
-    parser.add_argument("plan", choices=sorted(set(PLANS) - {"modulator"}))
+    # the modulator plan runs from enacel.model_bench, beside the model, and
+    # the cmfb plan from the ota1_ac and noise benches
+    parser.add_argument("plan", choices=sorted(set(PLANS) - {"modulator", "cmfb"}))
     args = parser.parse_args(argv)
     plan = PLANS[args.plan]
 

@@ -143,9 +143,12 @@ def icarus(sources, top, folder, names, plusargs=()):
 def reset_test():
     folder = work_folder("build/logic_reset")
     figures = icarus([DECIMATOR, ROOT / "tb" / "decimator_reset.sv"], "decimator_reset",
-                     folder, ("unknown_outputs", "words_after_reset"))
+                     folder, ("unknown_outputs", "words_after_reset", "wrong_words"))
     if figures["words_after_reset"] < 6:
         raise LogicError(f"only {figures['words_after_reset']:.0f} words after reset")
+    if figures["wrong_words"] > 0:
+        raise LogicError(f"{figures['wrong_words']:.0f} words early, missing or wrong after "
+                         f"reset, see {folder / 'vvp.log'}")
     return {"unknown_outputs": figures["unknown_outputs"]}
 
 

@@ -175,12 +175,22 @@ def printed_figures(output, names):
 # ----------------------------------------------------------------------------
 # SNDR from a coherent FFT
 # ----------------------------------------------------------------------------
-def sndr_db(samples, sample_rate, signal_bin, band, window_bins=0):
+def hann_window(count):
+    """Periodic Hann window of count taps.
+
+    The periodic form keeps a coherent tone, DC included, in its own bin and
+    the next bin either side. The symmetric form (numpy.hanning) floors a
+    clean sine at about 111 dB in a record of 65536.
+    """
+    return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
+
+
+def sndr_db(samples, sample_rate, signal_bin, band, window_bins=0, dc_bins=1):
     """SNDR in band of a coherently sampled sine, in dB.
 
-    The sine must sit exactly on signal_bin. With no window, signal power is
-    that one bin; everything else from bin 1 to the band edge is noise and
-    distortion. DC is excluded.
+    The sine must sit exactly on signal_bin. Signal power is that bin and
+    window_bins either side, and everything else from bin dc_bins to the
+    band edge is noise and distortion. The bins below dc_bins hold DC.
     """
     samples = np.asarray(samples, dtype=float)
     count = samples.size
@@ -188,18 +198,31 @@ def sndr_db(samples, sample_rate, signal_bin, band, window_bins=0):
         raise MeasurementError("too few samples for a spectrum")
     if not np.all(np.isfinite(samples)):
         raise MeasurementError("non-finite sample in the record")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    spectrum = np.abs(np.fft.rfft(samples)) ** 2
     edge = int(math.floor(band * count / sample_rate))
-    if not 1 <= signal_bin <= edge:
-        raise MeasurementError(f"signal bin {signal_bin} is outside the band (1 to {edge})")
     low, high = signal_bin - window_bins, signal_bin + window_bins + 1
+    if low < dc_bins or high > edge + 1:
+        raise MeasurementError(f"signal bins {low} to {high - 1} are outside the band "
+                               f"({dc_bins} to {edge})")
     signal = spectrum[low:high].sum()
-    noise = spectrum[1:edge + 1].sum() - signal
+    noise = spectrum[dc_bins:low].sum() + spectrum[high:edge + 1].sum()
     if signal <= 0:
         raise MeasurementError("no signal power")
     if noise <= 0:
         raise MeasurementError("no noise power in band")
     return float(10 * math.log10(signal / noise))
+
+
+def sndr_hann_db(samples, sample_rate, signal_bin, band):
+    """SNDR in band of a coherent sine in a raw record, under a Hann window.
+
+    The record's mean is left in. Taking it out before the window would
+    turn the mean of every tone off the bin grid, however far out of band,
+    into a Hann lobe at bin 1. DC lies in bins 0 and 1 and is not noise.
+    """
+    samples = np.asarray(samples, dtype=float)
+    return sndr_db(samples * hann_window(samples.size), sample_rate, signal_bin, band,
+                   window_bins=2, dc_bins=2)
 
 
 # ----------------------------------------------------------------------------

@@ -251,8 +251,7 @@ def sndr(params, folder, amplitude=0.7, count=65536, noise=True, seed=1):
     # shaped noise is not: its loop state differs at the two ends of the
     # record, and the rectangular window's leakage of the noise above the
     # band cost 3 to 16 dB at random with noise on.
-    windowed = (stream - stream.mean()) * np.hanning(count)
-    return measure.sndr_db(windowed, kit.F_CLK, signal, kit.BAND, window_bins=2)
+    return measure.sndr_hann_db(stream, kit.F_CLK, signal, kit.BAND)
 
 
 def overload_recovery(params, folder, overload=1.2, level=0.5, hold=2000, watch=4000,

@@ -2,7 +2,7 @@
 # plot_loop.py: ota_rfc loop gain plot in p2 and p1
 # ============================================================================
 """Plots the OTA1 loop gain in the p2 and p1 configurations from the ota1_ac
-deck that signoff ran at typ."""
+decks that signoff ran at typ, with the feed-forward path driven and held."""
 import argparse
 import math
 import os
@@ -45,7 +45,7 @@ class PlotError(RuntimeError):
 # ----------------------------------------------------------------------------
 def run_folder(rerun):
     deck = RUN / f"{BENCH}.sp"
-    if rerun or not deck.is_file():
+    if rerun or not deck.is_file() or not (RUN / f"{BENCH}_held.sp").is_file():
         command = ["signoff", "sim", "signoff/enacel.toml", BENCH, "--corner", CORNER,
                    "--out", str(OUT.relative_to(ROOT)), "-j", "1"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
@@ -53,7 +53,7 @@ def run_folder(rerun):
         if done.returncode != 0 or not deck.is_file():
             tail = (done.stdout + done.stderr)[-2000:]
             raise PlotError(f"{' '.join(command)} failed:\n{tail}")
-    for name in (f"{BENCH}.sp", "header.spice", "cells.spice"):
+    for name in (f"{BENCH}.sp", f"{BENCH}_held.sp", "header.spice", "cells.spice"):
         if not (RUN / name).is_file():
             raise PlotError(f"{RUN} holds no {name}")
     return deck
@@ -184,9 +184,7 @@ def compare(bench, found):
 # ----------------------------------------------------------------------------
 # figure
 # ----------------------------------------------------------------------------
-def plot(path, loops, found, label):
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
-    colours = {2: "tab:blue", 1: "tab:red"}
+def draw(top, bottom, loops, found, colours, case, style):
     for phase, (frequency, magnitude, angle) in loops.items():
         fc, pm, angle_fc = found[phase]
 
@@ -195,14 +193,23 @@ def plot(path, loops, found, label):
         shift = wrapped(angle_fc) - angle_fc
         angle = [value + shift for value in angle]
         colour = colours[phase]
-        name = PHASES[phase]
+        name = f"{PHASES[phase]}, {case}"
 
-        top.semilogx(frequency, magnitude, color=colour, label=f"{name}: fc {fc / 1e6:.2f} MHz")
-        bottom.semilogx(frequency, angle, color=colour, label=f"{name}: PM {pm:.1f} deg")
+        top.semilogx(frequency, magnitude, color=colour, linestyle=style,
+                     label=f"{name}: fc {fc / 1e6:.2f} MHz")
+        bottom.semilogx(frequency, angle, color=colour, linestyle=style,
+                        label=f"{name}: PM {pm:.1f} deg")
         top.plot(fc, 0, "o", color=colour, markersize=4)
         bottom.plot(fc, angle_fc + shift, "o", color=colour, markersize=4)
         for axes in (top, bottom):
             axes.axvline(fc, color=colour, linestyle=":", linewidth=0.8)
+
+
+def plot(path, cases, label):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5.5), dpi=100)
+    colours = {2: "tab:blue", 1: "tab:red"}
+    for case, (loops, found, style) in cases.items():
+        draw(top, bottom, loops, found, colours, case, style)
 
     top.axhline(0, color="black", linewidth=0.6)
     bottom.axhline(-180, color="black", linewidth=0.6)
@@ -214,8 +221,9 @@ def plot(path, loops, found, label):
     bottom.set_yticks(range(-360, 1, 45))
     for axes in (top, bottom):
         axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=8, loc="lower left")
-    top.set_title(f"OTA1 loop gain, {label}, {CORNER}", fontsize=10)
+        axes.legend(fontsize=7, loc="lower left")
+    top.set_title(f"OTA1 loop gain, feed-forward path driven and held, {label}, {CORNER}",
+                  fontsize=10)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
@@ -232,27 +240,28 @@ def main(argv=None):
                         help="run signoff sim even if its folder exists")
     args = parser.parse_args(argv)
 
+    cases = {}
     try:
-        deck = loop_deck(run_folder(args.rerun).read_text())
+        run_folder(args.rerun)
         label = netlist_label((RUN / "cells.spice").read_text())
-        bench, loops = simulate(deck, WORK)
-        found = margins(loops)
+        for case, name, style in (("driven", f"{BENCH}.sp", "-"),
+                                  ("held", f"{BENCH}_held.sp", "--")):
+            bench, loops = simulate(loop_deck((RUN / name).read_text()), WORK / case)
+            found = margins(loops)
+            cases[case] = (loops, found, style)
+
+            for phase, phase_name in PHASES.items():
+                fc, pm, _ = found[phase]
+                print(f"{case} fc_{phase_name}_mhz = {fc / 1e6:.6g}")
+                print(f"{case} pm_{phase_name}_deg = {pm:.6g}")
+            problems = compare(bench, found)
+            if problems:
+                raise PlotError(f"plot and bench disagree, path {case}: " + "; ".join(problems))
     except (PlotError, OSError) as failure:
         print(f"plot_loop: {failure}", file=sys.stderr)
         return 1
 
-    for phase, name in PHASES.items():
-        fc, pm, _ = found[phase]
-        print(f"fc_{name}_mhz = {fc / 1e6:.6g}")
-        print(f"pm_{name}_deg = {pm:.6g}")
-    for name in ("fc_p2_mhz", "fc_p1_mhz", "pm_deg"):
-        print(f"bench {name} = {bench[name]:.6g}")
-    problems = compare(bench, found)
-    if problems:
-        print("plot_loop: plot and bench disagree: " + "; ".join(problems), file=sys.stderr)
-        return 1
-
-    plot(args.out, loops, found, label)
+    plot(args.out, cases, label)
     print(f"plot_loop: wrote {args.out} ({label}, {CORNER})")
     return 0
 

@@ -104,8 +104,7 @@ def spectrum_plot(log, out, work):
     signal = model.signal_bin(count)
     bits = model.simulate(params, count, work, sine=(0.7, signal, count))
     stream = 2.0 * bits - 1
-    window = np.hanning(count)
-    spectrum = np.abs(np.fft.rfft((stream - stream.mean()) * window)) ** 2
+    spectrum = np.abs(np.fft.rfft(stream * measure.hann_window(count))) ** 2
     spectrum /= spectrum[signal - 2:signal + 3].sum()
     frequency = np.arange(spectrum.size) * kit.F_CLK / count
 

@@ -1,48 +1,75 @@
 # ============================================================================
 # post_noise.py: in-band capacitance noise estimate from .noise
 # ============================================================================
-"""Turns the integrated noise of both integ1 phases, printed by the noise
-deck, into in-band capacitance noise. This is an estimate: ngspice has no
-periodic noise analysis, so each phase is taken as a stationary circuit
-whose whole noise is sampled once per cycle."""
+"""Runs the noise deck on integ1 held in p1 and in p2 and turns the
+integrated noise of both phases into in-band capacitance noise. This is an
+estimate: ngspice has no periodic noise analysis, so each phase is taken as
+a stationary circuit whose whole noise is sampled once per cycle. A short
+transient of integ1 under its real CMFB comes first, and the deck holds the
+output common mode at its settled level in each phase."""
 import os
 import re
 import sys
+from pathlib import Path
 
-from enacel import kit, measure
+from enacel import characterise, checkpoint, kit, measure
 
-
-
-def read_figures(text, names):
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise measure.MeasurementError(f"{name}: {len(found)} values in the run log")
-        figures[name] = float(found[0])
-    return figures
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "noise.sp"
+FIGURES = ("vn_p1_uv", "vn_p2_uv", "cm_out_p1_v", "cmc_p1_v", "cm_out_p2_v", "cmc_p2_v")
+TARGET = re.compile(r"^\.param (cm_target_p[12]) = 0$", re.M)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", kit.VDD))
-    try:
-        with open(os.path.join(folder, "run.log")) as handle:
-            figures = read_figures(handle.read(), ("vn_p1_uv", "vn_p2_uv"))
-    except (OSError, measure.MeasurementError) as error:
-        print(f"post_noise: {error}", file=sys.stderr)
-        return 1
+def deck(header, netlist, targets):
+    """The noise deck with the corner's header and netlist, holding the
+    output common mode at the targets (V) in p1 and p2."""
+    text = characterise.deck_text(DECK, header, netlist)
+    if sorted(TARGET.findall(text)) != ["cm_target_p1", "cm_target_p2"]:
+        raise measure.MeasurementError(f"{DECK.name}: expected one zero setting of each "
+                                       "common-mode target")
+    return TARGET.sub(lambda found: f".param {found.group(1)} = "
+                      f"{targets[found.group(1)]:.6f}", text)
 
+
+def capacitance_noise(figures, vdd):
+    """Charge noise of each phase (C) and the in-band capacitance noise (F)."""
     # x1 noise at the end of p2 is held on Cint1 less the share that the
     # next auto-zero clears from the sense node, a factor 1 - beta
     beta = kit.CINT1 / (kit.CINT1 + kit.SENSE_NODE_CAP)
     charge_p1 = kit.SENSE_NODE_CAP * figures["vn_p1_uv"] * 1e-6
     charge_p2 = kit.CINT1 * (1 - beta) * figures["vn_p2_uv"] * 1e-6
     total = (charge_p1 ** 2 + charge_p2 ** 2) ** 0.5
+    return charge_p1, charge_p2, measure.inband_capacitance_noise(total, vdd, kit.OSR)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    except KeyError as error:
+        print(f"post_noise: environment lacks {error}", file=sys.stderr)
+        return 2
+    vdd = float(os.environ.get("SIGNOFF_VDD", kit.VDD))
+
+    try:
+        settled = checkpoint.cmfb_levels(folder / "cmfb", header, netlist)
+        targets = {"cm_target_p1": settled["cm_out_p1"], "cm_target_p2": settled["cm_out_p2"]}
+        figures = characterise.run_deck(folder, "noise", deck(header, netlist, targets),
+                                        FIGURES)
+    except (OSError, measure.MeasurementError) as error:
+        print(f"post_noise: {error}", file=sys.stderr)
+        return 1
+
+    charge_p1, charge_p2, noise = capacitance_noise(figures, vdd)
     print("note: estimate from .noise of both phases, not a periodic noise analysis")
+    print(f"vn_p1_uv = {figures['vn_p1_uv']:.6g}")
+    print(f"vn_p2_uv = {figures['vn_p2_uv']:.6g}")
     print(f"qnoise_p1_ac = {charge_p1 * 1e18:.1f}")
     print(f"qnoise_p2_ac = {charge_p2 * 1e18:.1f}")
-    print(f"cnoise_af = {measure.inband_capacitance_noise(total, vdd, kit.OSR) * 1e18:.3f}")
+    print(f"cnoise_af = {noise * 1e18:.3f}")
+    for name, value in checkpoint.cm_differences(figures, settled).items():
+        print(f"{name} = {value}")
     return 0
 
 

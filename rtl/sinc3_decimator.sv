@@ -52,6 +52,26 @@ module sinc3_decimator #(
     end
 
     // ------------------------------------------------------------------------
+    // words until the window is full
+    // ------------------------------------------------------------------------
+    // The first three words after reset span bits from before the release,
+    // which the cleared integrators count as zeros, so valid stays low
+    // until the fourth.
+    localparam int SETTLING_WORDS = 3;
+
+    logic [$clog2(SETTLING_WORDS + 1)-1:0] words;
+    logic                                  settled;
+
+    assign settled = (words == SETTLING_WORDS);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            words <= '0;
+        else if (tick && !settled)
+            words <= words + 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
     // combs at the word rate
     // ------------------------------------------------------------------------
     logic [WIDTH-1:0] delay1, delay2, delay3;
@@ -69,7 +89,7 @@ module sinc3_decimator #(
             word   <= '0;
             valid  <= 1'b0;
         end else begin
-            valid <= tick;
+            valid <= tick && settled;
             if (tick) begin
                 delay1 <= integ3;
                 delay2 <= comb1;

@@ -1,7 +1,7 @@
 * ============================================================================
 * clockgen.sp: non-overlapping two-phase clock generator
 * ============================================================================
-.subckt clockgen clk rstn p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb vdd vss
+.subckt clockgen clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd vss
 
 * ----------------------------------------------------------------------------
 * Non-overlap core
@@ -30,10 +30,12 @@ XC2fb      f2     vss                cap_cmim      w=8u     l=8u
 * ----------------------------------------------------------------------------
 * Early and late phases
 * ----------------------------------------------------------------------------
-* e1n is the inverted early phase. The late phase is held on by a copy of
-* a1 delayed through e1n, R and C. The early inverter is a little wider than
-* the nor pull-down because it also drives the delay resistor, so that both
-* phases rise together.
+* e1n and e2n are the inverted early phases. Each late phase is held on by
+* a copy of its nor output delayed through the early inverter, R and C. The
+* early inverter is a little wider than the nor pull-down because it also
+* drives the delay resistor, so that p2e and p2 rise together. Only phase 2
+* has an early output pin. The phase-1 inverter keeps the same size, so the
+* two late phases are held for the same time.
 XME1n      e1n    a1     vss    vss  sg13_hv_nmos  w=1.25u  l=0.45u
 XME1p      e1n    a1     vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
 XR1lead    e1n    e1r    vss         rppd          w=0.5u   l=22u
@@ -71,16 +73,6 @@ XMO1n      p1     l1t    vss    vss  sg13_hv_nmos  w=4u     l=0.45u
 XMO1p      p1     l1t    vdd    vdd  sg13_hv_pmos  w=10u    l=0.4u
 XMO1bn     p1b    l1i    vss    vss  sg13_hv_nmos  w=4u     l=0.45u
 XMO1bp     p1b    l1i    vdd    vdd  sg13_hv_pmos  w=10u    l=0.4u
-
-* p1e, p1eb
-XMS1eTn    e1n    vdd    e1t    vss  sg13_hv_nmos  w=1u     l=0.45u
-XMS1eTp    e1n    vss    e1t    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
-XMS1eIn    e1i    e1n    vss    vss  sg13_hv_nmos  w=1u     l=0.45u
-XMS1eIp    e1i    e1n    vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
-XMO1en     p1e    e1t    vss    vss  sg13_hv_nmos  w=4u     l=0.45u
-XMO1ep     p1e    e1t    vdd    vdd  sg13_hv_pmos  w=10u    l=0.4u
-XMO1ebn    p1eb   e1i    vss    vss  sg13_hv_nmos  w=4u     l=0.45u
-XMO1ebp    p1eb   e1i    vdd    vdd  sg13_hv_pmos  w=10u    l=0.4u
 
 * p2, p2b
 XMS2Tn     l2n    vdd    l2t    vss  sg13_hv_nmos  w=1u     l=0.45u

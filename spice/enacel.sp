@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * clocks and bias
 * ----------------------------------------------------------------------------
-Xclk   CLK RST_N p1 p1b p1e p1eb p2 p2b p2e p2eb lat rst rstb VDD VSS clockgen
+Xclk   CLK RST_N p1 p1b p2 p2b p2e p2eb lat rst rstb VDD VSS clockgen
 Xbias  IREF vcm ib1 ib2 VDD VSS bias
 
 * ----------------------------------------------------------------------------
@@ -17,9 +17,9 @@ Xexc   VSS p2 EXP EXN VDD VSS drivers
 * ----------------------------------------------------------------------------
 * loop
 * ----------------------------------------------------------------------------
-Xint1  SNSP SNSN x1p x1n dac1p dac1n vcm ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb
+Xint1  SNSP SNSN x1p x1n dac1p dac1n vcm ib1 p1 p1b p2 p2b p2e p2eb
 +      rst rstb VDD VSS integ1
-Xint2  x1p x1n x2p x2n dac2p dac2n vcm ib2 p1 p1b p1e p1eb p2 p2b p2e p2eb
+Xint2  x1p x1n x2p x2n dac2p dac2n vcm ib2 p1 p1b p2 p2b p2e p2eb
 +      rst rstb VDD VSS integ2
 Xcmp   x2p x2n lat v vb VDD VSS comparator
 Xreg   v p1 RST_N BS bsb VDD VSS bitreg
@@ -40,8 +40,6 @@ XWp1   p1   VSS cparasitic c=60f
 XWp1b  p1b  VSS cparasitic c=60f
 XWp2   p2   VSS cparasitic c=60f
 XWp2b  p2b  VSS cparasitic c=60f
-XWp1e  p1e  VSS cparasitic c=40f
-XWp1eb p1eb VSS cparasitic c=40f
 XWp2e  p2e  VSS cparasitic c=40f
 XWp2eb p2eb VSS cparasitic c=40f
 XWvcm  vcm  VSS cparasitic c=50f

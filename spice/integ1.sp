@@ -3,7 +3,7 @@
 * ============================================================================
 * snsp and snsn are the OTA1 inputs. Charge into snsp lowers x1n, so the
 * differential x1 = x1p - x1n rises with the sensor's dC.
-.subckt integ1 snsp snsn x1p x1n dacp dacn vcm ib p1 p1b p1e p1eb p2 p2b p2e p2eb
+.subckt integ1 snsp snsn x1p x1n dacp dacn vcm ib p1 p1b p2 p2b p2e p2eb
 + rst rstb vdd vss
 
 * ----------------------------------------------------------------------------

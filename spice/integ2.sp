@@ -2,10 +2,9 @@
 * integ2.sp: bottom-plate switched-capacitor second integrator
 * ============================================================================
 * The Cs2 of inp is dumped onto the summing node at the OTA inn gate, whose
-* Ci2 returns to outp, so x2 steps up with x1. p1e and p1eb are not used,
-* because the summing-node switch must stay on the late p1.
-.subckt integ2 inp inn outp outn dacp dacn vcm ib p1 p1b p1e p1eb p2 p2b
-+ p2e p2eb rst rstb vdd vss
+* Ci2 returns to outp, so x2 steps up with x1.
+.subckt integ2 inp inn outp outn dacp dacn vcm ib p1 p1b p2 p2b p2e p2eb
++ rst rstb vdd vss
 
 * sampling capacitors, 200 fF
 XCsa   lefta  righta cap_cmim w=11.49u l=11.49u

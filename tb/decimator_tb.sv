@@ -65,6 +65,7 @@ module decimator_tb;
     int          words         = 0;
     int          since_change  = 0;
     real         worst_density = 0.0;
+    int          first_clock   = -1;
 
     enacel_model model (
         .clk        (clk),
@@ -141,6 +142,7 @@ module decimator_tb;
         real    density;
         real    error;
         int     newest;
+        int     oldest;
 
         if (rst_n && valid) begin
             newest   = clock + DEPTH - WORD_LAG;
@@ -151,6 +153,19 @@ module decimator_tb;
                 density  += coefficient[j] * density_history[(newest - j - MODEL_LAG) % DEPTH];
             end
             density = density / GAIN;
+
+            // The first valid word must be the first whose window lies
+            // wholly after the release, so its oldest tap falls on one of
+            // the first RATIO bits.
+            if (words == 0) begin
+                first_clock = clock;
+                oldest      = newest - DEPTH - (TAPS - 1);
+                if (oldest < 0 || oldest >= RATIO) begin
+                    failures++;
+                    $display("first word on clock %0d: its oldest tap is bit %0d", clock,
+                             oldest);
+                end
+            end
 
             words++;
             since_change++;
@@ -230,6 +245,7 @@ module decimator_tb;
             @(negedge clk);
         end
 
+        $display("first_word_clock = %0d", first_clock);
         $display("worst_density_error = %.3e", worst_density);
         $display("failures = %0d", failures);
         $display("compared = %0d", compared);

@@ -15,20 +15,24 @@ Xota  spg  sng  fgp  fgn  outpo outno cmcg vbcm ib vdd 0 ota_rfc
 .control
 set probe_p2 = 0
 set probe_p1 = 0
+set cm_target_p2 = 0
+set cm_target_p1 = 0
 .endc
 .end
 """
 
 OUTPUT = "".join(f"{name} = {value}\n" for name, value in zip(
     feedforward.FIGURES,
-    (76.0, 35.7, 68.8, 73.1, 71.3, 68.8, -2.3, 88.3, 16.2, 27.3, 721.0, 188.2, 2.9)))
+    (76.0, 35.7, 68.8, 73.1, 71.3, 68.8, -2.3, 88.3, 16.2, 27.3, 721.0, 188.2, 2.9, 160.0,
+     1.650, 0.910, 1.651, 0.911)))
 
 CROSSOVERS = {"probe_p2": 16.15e6, "probe_p1": 27.27e6}
+TARGETS = {"cm_target_p2": 1.6436, "cm_target_p1": 1.65507}
 
 
 def both(tmp_path, deck=DECK):
     return feedforward.decks(deck, tmp_path / "header.spice", tmp_path / "cells.spice",
-                             CROSSOVERS)
+                             CROSSOVERS, TARGETS)
 
 
 # ----------------------------------------------------------------------------
@@ -48,6 +52,17 @@ def test_held_deck_holds_the_path_and_probes_the_crossovers(tmp_path):
     assert "set probe_p2 = 1.615000e+07\n" in held
     assert "set probe_p1 = 2.727000e+07\n" in held
     assert "Xota  spg  sng  fgp  fgn  outpo outno cmcg vbcm ib vdd 0 ota_rfc\n" in held
+
+
+def test_both_decks_hold_the_settled_common_mode(tmp_path):
+    for deck in both(tmp_path):
+        assert "set cm_target_p2 = 1.643600\n" in deck
+        assert "set cm_target_p1 = 1.655070\n" in deck
+
+
+def test_deck_without_a_target_fails(tmp_path):
+    with pytest.raises(feedforward.BenchError):
+        both(tmp_path, DECK.replace("set cm_target_p2 = 0\n", ""))
 
 
 def test_deck_without_the_path_switch_fails(tmp_path):

@@ -122,3 +122,28 @@ def test_read_sta_refuses_missing_slack():
 def test_failed_command_raises(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.run(["false"], tmp_path, "false.log")
+
+
+# ----------------------------------------------------------------------------
+# first word after reset
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def early_valid(tmp_path, monkeypatch):
+    """A copy of the decimator that flags every word from reset on."""
+    source = logic.DECIMATOR.read_text()
+    right = "valid <= tick && settled;"
+    assert source.count(right) == 1
+    copy = tmp_path / "sinc3_decimator.sv"
+    copy.write_text(source.replace(right, "valid <= tick;"))
+    monkeypatch.setattr(logic, "DECIMATOR", copy)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_reset_test_refuses_early_words(early_valid):
+    # three resets, each followed by an early word, and three short words of all ones
+    with pytest.raises(logic.LogicError, match="6 words early"):
+        logic.reset_test()
+
+
+def test_bench_counts_an_early_word(early_valid):
+    assert logic.model_bench()["failures"] == 1

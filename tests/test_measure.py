@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from enacel import kit, measure
+from enacel import budget, kit, measure, model
 
 
 # ----------------------------------------------------------------------------
@@ -203,6 +203,71 @@ def test_sndr_rejects_non_finite_samples():
     record[5] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.sndr_db(record, 2.5e6, 1, 5e3)
+
+
+# white noise for 95 dB in band: 0.245 / (sigma^2 x 5 kHz / 1.25 MHz)
+SIGMA_95DB = math.sqrt(0.245 / 10 ** 9.5 / (5e3 / 1.25e6))
+
+
+def hann_record(count=65536, offset=0.0, tone=0.0, noise=0.0, seed=3):
+    """A 0.7 sine on the model's bin, with a DC offset, a tone at bin 300.5
+    (out of band and between bins) and white noise."""
+    n = np.arange(count)
+    rng = np.random.default_rng(seed)
+    return (offset + 0.7 * np.sin(2 * math.pi * 27 * n / count)
+            + tone * np.sin(2 * math.pi * 300.5 * n / count) + rng.normal(0, noise, count))
+
+
+def test_hann_window_is_periodic():
+    window = measure.hann_window(8)
+    assert window[0] == 0
+    assert window[4] == pytest.approx(1)
+    assert window[1] == pytest.approx(window[7])
+    assert window.sum() == pytest.approx(4)
+
+
+def test_hann_sndr_of_a_clean_sine_has_no_floor():
+    # the symmetric window reads about 111 dB here
+    assert measure.sndr_hann_db(hann_record(), 2.5e6, 27, 5e3) > 150
+
+
+def test_hann_sndr_of_a_sine_with_known_noise():
+    assert measure.sndr_hann_db(hann_record(noise=SIGMA_95DB), 2.5e6, 27, 5e3) == \
+        pytest.approx(95, abs=0.5)
+
+
+def test_hann_sndr_ignores_a_tone_out_of_band():
+    # with the mean taken out before the window, the tone read as 66 dB
+    clean = measure.sndr_hann_db(hann_record(noise=SIGMA_95DB), 2.5e6, 27, 5e3)
+    toned = measure.sndr_hann_db(hann_record(noise=SIGMA_95DB, tone=0.4), 2.5e6, 27, 5e3)
+    assert toned == pytest.approx(clean, abs=0.05)
+    assert toned > 94
+
+
+def test_hann_sndr_ignores_a_dc_offset():
+    centred = measure.sndr_hann_db(hann_record(noise=SIGMA_95DB), 2.5e6, 27, 5e3)
+    for offset in (0.05, -0.3, 1 / 32768):
+        shifted = measure.sndr_hann_db(hann_record(offset=offset, noise=SIGMA_95DB), 2.5e6, 27,
+                                       5e3)
+        assert shifted == pytest.approx(centred, abs=1e-6)
+
+
+def test_hann_sndr_of_an_ideal_loop_with_a_mean():
+    # at this phase the record holds two more +1 than -1, and the mean taken
+    # out before the window read 82.8 dB
+    count, settle = 65536, 512
+    n = np.arange(-settle, count)
+    u = -0.35 * np.sin(2 * math.pi * 27 * n / count)
+    v, _, _ = budget.run_loop(u, *model.loop_coefficients(model.nominal("slow")))
+    stream = v[settle:]
+    assert stream.sum() == 2
+    assert measure.sndr_hann_db(stream, 2.5e6, 27, 5e3) == pytest.approx(98.0, abs=0.5)
+
+
+def test_hann_sndr_rejects_a_signal_on_the_dc_lobe():
+    n = np.arange(8192)
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr_hann_db(np.sin(2 * math.pi * 3 * n / 8192), 2.5e6, 3, 5e3)
 
 
 # ----------------------------------------------------------------------------

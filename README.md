@@ -17,7 +17,7 @@ MEMS Accelerometers' (U. Sönmez, M.S. thesis, METU, 2011), section 4.1.1.
    |  (rails)                          | CMFB     |       +----^-----+       +------------+     |
    |                                   +----^-----+            | DAC2 (platemux: v[n] in p2) <---+
    |                                        | DAC1 (v[n-1]) <-- bitreg <-------------------------+
-  clockgen: CLK -> p1, p1e, p2, p2e, complements, lat        bias: IREF -> OTA bias currents, VCM
+  clockgen: CLK -> p1, p2, p2e, complements, lat             bias: IREF -> OTA bias currents, VCM
 ```
 
 ## Ports
@@ -87,13 +87,17 @@ well over an hour on 8 cores (Enacel design notes, sections 2.5 to 2.8).
 ## Use
 
 The project needs these tools on the machine: ngspice 45 with the IHP
-SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and gdstk,
-KLayout's Python module in `$PYTHON_EXE` (for the kit's PCells), Magic and
-Netgen, and `signoff`, the sign-off command of this workplace. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending.
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, matplotlib and
+gdstk (requirements.txt), KLayout's Python module in `$PYTHON_EXE` (for the
+kit's PCells), Magic and Netgen, and `signoff`, the sign-off tool that runs
+the benches, DRC, LVS and extraction and judges every row. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending. `.ci/run` installs the Python
+packages into a virtual environment in build/venv and puts it first on
+PATH, because Debian's own Python refuses installs into the system.
 
-The main job, the modulator at typical at -0.5, 0 and +0.5 of full scale:
+The main job, the modulator at typical at -0.5, 0 and +0.5 of full scale
+(every target that simulates draws the OTA1 core first):
 
     make sim
 
