@@ -522,6 +522,42 @@ start-up runs 16.1 to 20.9. That leaves about 40 minutes of the 120 that a
 CI run may take; the tables of section 2.6 hold the CPU times of the first
 run.
 
+2.10 Fewer switching outputs and solver settings
+------------------------------------------------
+
+Cause: the clock generator drove p1e and p1eb, 40 fF each, that no block
+used, and every edge of theirs added Newton iterations in the 10 ns after
+each clock edge, where most of a run's time goes.
+Fix: their output stages, ports and wire loads are removed (8 devices, 60
+of 2885 equations). Two 10-clock segments of the typ run at +0.5 of full
+scale, run again alone with ``ngspice -b`` from the same checkpoint before
+and after (one thread, two runs side by side on a loaded machine), took
+103.3 and 90.5 CPU seconds before and 95.9 and 83.0 after, 7 to 8 % less,
+with 4380 and 4346 accepted points against 4242 and 4193, the same bits and
+x1 within 5 uV at the end. The modulator's supply current fell from 401.05
+to 399.09 uA. A third segment stopped on its first rung after the change and
+finished on the next (1 ns) with the same bits, while before the change it
+had finished on the first rung and stopped on the second, so the stops fall
+where rounding puts them, as section 2.6 found.
+
+KLU with a 10 ns largest step as a new first rung ahead of the ladder was
+tried on the whole circuit with the feed-forward OTA, at +0.5 of full scale
+at typ and at fast, against the same code with today's ladder (the runs of
+the CI of that commit). The adoption rule was the same bits and x1 within
+10 uV at every checkpoint. At typ the run took 27.8 CPU minutes against
+34.1, with the same density (0.62465), but 10 of the 200 counted bits
+differed and x1 drifted apart by 15 to 60 uV after clock 63 and by 237 uV at
+clock 193. At fast the run took 29.5 CPU minutes against 34.8, with the same
+bits and density (0.63832), but x1 differed by up to 29 uV (clock 213) and
+by more than 10 uV at eight checkpoints. KLU alone with today's ladder, tried
+at typ as well, took 31.2 CPU minutes, moved 14 bits (density 0.62475
+against 0.62465) and one early decision, so x1 differed by a whole DAC step
+at two checkpoints. Neither setting met the rule, so the ladder stays as it
+was (gear, sparse, 2 ns first). Every one of these runs shared the machine
+with other simulations, so their CPU times are a trend only. The bits of a
+run move with rounding at the decision edges, as section 2.6 found for the
+integration method, while the densities agree within 0.0001.
+
 2.9 Crossed corners
 -------------------
 
