@@ -12,10 +12,10 @@ bridge open loop at 2.5 MHz (OSR 250, 5 kHz band) and gives a 1-bit stream
 whose density is D = 0.5 + dC / (4 Cref1), ratiometric to the supply.
 
 The first integrator is a correlated-double-sampling C/V stage around a
-recycling folded-cascode OTA with a feed-forward input pair (ota_rfc), drawn
-and extracted. Its
-integrating capacitor (1.5 pF) is switched on both plates, the input side
-opening first on p2e. The second integrator is a bottom-plate integrator
+recycling folded-cascode OTA (ota_rfc), drawn and extracted, whose
+feed-forward pair drives the outputs through cascodes of its own and holds
+the loop margins with the zero it adds. Its integrating capacitor (1.5 pF)
+is switched on both plates, the input side opening first on p2e. The second integrator is a bottom-plate integrator
 around a plain folded cascode (ota_fc). A StrongARM comparator with an SR
 latch decides at the end of p1, a bit register gives the previous bit to the
 first DAC, rail-to-rail drivers switch the excitation and the first DAC with
@@ -97,23 +97,27 @@ inside otherwise schematic benches. The noise figure is an estimate from
 =====================================  ==============  ========  =========  =========
 Figure                                 Limit           Worst     Corner     Source
 =====================================  ==============  ========  =========  =========
-OTA1 DC gain                           >= 66 dB        78.8 dB   slow       extracted
-OTA1 UGF, p2 load                      >= 25 MHz       54.2 MHz  slow       extracted
-OTA1 phase margin, every loop          >= 60 deg       63.5 deg  slow       extracted
-OTA1 common-mode margin                >= 45 deg       89.1 deg  fast       extracted
-OTA1 feed-forward share of UGF         >= 8 %          13.1 %    slow       extracted
-OTA1 gain, drawn cell alone            >= 66 dB        78.9 dB   slow       extracted
+OTA1 DC gain                           >= 66 dB        73.7 dB   slow       extracted
+OTA1 UGF, p2 load                      >= 25 MHz       29.8 MHz  slow       extracted
+OTA1 phase margin, every loop          >= 60 (65) deg  67.1 deg  slow       extracted
+OTA1 common-mode margin                >= 45 deg       88.8 deg  fast       extracted
+OTA1 margin bought by the FF path      >= 3 deg        7.8 deg   slow       extracted
+OTA1 p1 network pole                   >= 300 MHz      380 MHz   slow       extracted
+OTA1 supply current                    <= 243 uA       156.3 uA  slow       extracted
+OTA1 and noise CM levels, real CMFB    <= 5 mV         1.63 mV   fast       extracted
+OTA1 FF path's share of p2 loop gain   >= 8 %          40.3 %    slow_cold  extracted
+OTA1 gain, drawn cell alone            >= 66 dB        74.4 dB   slow       extracted
 OTA2 phase margin                      >= 60 deg       64.6 deg  fast       schematic
 OTA2 common-mode margin                >= 45 deg       75.5 deg  fast       schematic
-Density error, three inputs            <= 0.03         0.0148    slow       extracted
+Density error, three inputs            <= 0.03         0.0148    slow_cold  extracted
 Density error at typ                   <= 0.03         0.0002    typ        extracted
-Supply power at typ                    <= 4.5 mW       1.637 mW  typ        extracted
-Start-up density error                 <= 0.03         0.0148    slow_cold  extracted
-Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.137 %  typ        extracted
-Noise in band (estimate)               <= 10 aF        6.63 aF   slow       extracted
-Model agreement on density             <= 2 % FS       0.044 %   slow       model
-SNDR, 0.7 FS sine                      >= 64 (69) dB   70.6 dB   slow       model
-SNDR, noise off                        >= 85 dB        97.4 dB   slow       model
+Supply power at typ                    <= 4.5 mW       1.316 mW  typ        extracted
+Start-up density error                 <= 0.03         0.0148    slow       extracted
+Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.414 %  typ        extracted
+Noise in band (estimate)               <= 10 aF        4.81 aF   slow       extracted
+Model agreement on density             <= 2 % FS       0.085 %   slow       model
+SNDR, 0.7 FS sine                      >= 64 (69) dB   73.4 dB   slow       model
+SNDR, noise off                        >= 85 dB        96.3 dB   slow       model
 Decimator bench failures               0               0         none       Icarus
 Decimator words compared               >= 100          232       none       Icarus
 Decimator unknown outputs after reset  0               0         none       Icarus
@@ -122,17 +126,18 @@ Decimator setup slack, slow and fast   >= 0 ns         316.5 ns  slow       Open
 Decimator hold slack, slow and fast    >= 0 ns         0.177 ns  fast       OpenSTA
 =====================================  ==============  ========  =========  =========
 
-Limits in parentheses are the specification's stretch rows. Every figure of
-the table comes from one run of the project's CI, ``.ci/run`` on a clean
-clone of the commit that brought the model and the decimator, which ran
-``make test``: pytest, ``signoff run signoff/ota_rfc.toml`` (the drawn cell
-alone) and ``signoff run signoff/enacel.toml``, both ending SIGNOFF PASS.
-A second ``.ci/run`` on a clean clone of the final code, after a review that
-changed no circuit, printed every one of these figures again unchanged.
-The rows of the project's own that guard the design review's faults
-(retention, step overshoot, non-overlap, comparator, driver edges, DAC2
-toggles, bias) are in section 6.4, each with its worst corner, from the same
-run.
+Limits in parentheses are the specification's stretch rows, apart from the
+65 deg on the OTA1 margin, which is the project's own design target. Every
+figure of the table comes from one run of the project's CI, ``.ci/run`` on
+a clean clone (empty HOME, CI=true, a copy of the locked limits beside it)
+of the commit that recorded the solver settings after the feed-forward path
+and the review's repairs. It ran ``make test``: pytest (150 passed),
+``signoff run signoff/ota_rfc.toml`` (the drawn cell alone) and ``signoff
+run signoff/enacel.toml`` (spec 50 of 50, faults 3 of 3), both ending
+SIGNOFF PASS, in 81.5 minutes. The rows of the project's own that guard the
+design review's faults (retention, step overshoot, non-overlap, comparator,
+driver edges, DAC2 toggles, bias) are in section 6.4, each with its worst
+corner, from the same run.
 
 5 Blocks
 ========
@@ -193,30 +198,32 @@ node.
 ==============================  ======  ======  ======  =========  ========
 Figure                          typ     slow    fast    slow_cold  Limit
 ==============================  ======  ======  ======  =========  ========
-DC gain (dB)                    75.5    73.8    75.7    77.1       >= 66
+DC gain (dB)                    75.5    73.7    75.8    77.0       >= 66
 UGF, p2 load (MHz)              36.0    29.8    43.1    35.6       >= 25
 Lowest margin (deg)             68.5    67.1    68.9    67.6       >= 60
-Open-loop margin (deg)          73.4    75.8    71.7    73.9
-p2 loop margin (deg)            70.1    67.1    71.7    68.7
+Open-loop margin (deg)          73.4    75.8    71.7    73.8
+p2 loop margin (deg)            70.1    67.1    71.7    68.8
 p1 loop margin (deg)            68.5    67.7    68.9    67.6
-CM margin (deg)                 89.1    89.2    89.0    89.2       >= 45
+CM margin (deg)                 88.9    89.0    88.8    89.0       >= 45
 p2 loop crossover (MHz)         16.4    13.7    19.0    16.8
 p1 loop crossover (MHz)         27.4    22.8    32.1    27.7
-p1 network pole (MHz)           721     381     1277    535        >= 300
+p1 network pole (MHz)           717     380     1259    537        >= 300
 Path held: lowest margin (deg)  58.5    59.3    56.2    59.2
 Path held: UGF (MHz)            22.8    18.6    27.4    22.9
 Margin bought by the path       10.1    7.8     12.8    8.4        >= 3
 Path's share at p2 (%)          41.5    41.8    41.3    40.3       >= 8
 Path's share at p1 (%)          46.2    46.2    46.3    44.6
+Supply current (uA)             150.9   156.3   144.2   138.1      <= 243
 ==============================  ======  ======  ======  =========  ========
 
-The limits of 3 deg bought, 8 % share, 300 MHz and the 65 deg design target
-on the lowest margin are rows of the project's own. The figures come from
-``signoff sim signoff/enacel.toml ota1_ac --corner typ,slow,fast,slow_cold``
-on the commit that brought the path. With the path held the OTA would miss
-the locked 60 deg at every corner, so the path is part of its stability.
-The OTA draws 143.6 uA at typ (the first drawn OTA drew 243.1 uA), read from
-the operating point of the schematic.
+The limits of 3 deg bought, 8 % share, 300 MHz, 243 uA and the 65 deg design
+target on the lowest margin are rows of the project's own. The figures come
+from the CI run of section 4. With the path held the OTA would miss the
+locked 60 deg at every corner, so the path is part of its stability. The
+first drawn OTA drew 243.1 uA at typ. Both runs hold the output common mode
+at the levels of a 24-clock transient of integ1 under its real CMFB, and
+the deck's levels lie within 0.35 mV (output) and 1.63 mV (cmc) of that
+transient's at every corner.
 
 6.2 Second-integrator OTA
 -------------------------
@@ -308,26 +315,25 @@ Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
 0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The same bench
 runs the block benches for the model's parameters and the model on the same
 input and clocks, and prints the model's weighted density and its agreement
-with the transistors in % of full scale. The figures come from the first CI
-run of section 4; the CPU column was taken while other simulations shared
-the machine, and the second run took 29.4 to 39.7 CPU minutes a run.
+with the transistors in % of full scale. The figures come from the CI run
+of section 4, which ran alone on 8 cores.
 
 =========  =====  ========  ======  =======  ========  =========  =====
 Corner     dcfs   Weighted  Error   Power    Model     Agreement  CPU
                                     (mW)               (% FS)     (min)
 =========  =====  ========  ======  =======  ========  =========  =====
-typ        -0.5   0.37535   0.0002  1.636    0.37525   0.041      43.1
-typ        0      0.50000   0.0000  1.635    0.49990   0.040      40.2
-typ        +0.5   0.62475   0.0002  1.637    0.62475   0.001      41.4
-slow       -0.5   0.38653   0.0148  1.492    0.38653   0.002      38.5
-slow       0      0.50000   0.0000  1.490    0.49990   0.044      38.6
-slow       +0.5   0.61356   0.0112  1.492    0.61356   0.002      38.7
-fast       -0.5   0.36178   0.0134  1.779    0.36178   0.001      49.3
-fast       0      0.50000   0.0000  1.778    0.50000   0.000      43.2
-fast       +0.5   0.63832   0.0135  1.779    0.63842   0.035      38.3
-slow_cold  -0.5   0.38644   0.0112  1.372    0.38644   0.002      39.6
-slow_cold  0      0.50000   0.0000  1.370    0.50000   0.000      37.8
-slow_cold  +0.5   0.61356   0.0112  1.372    0.61356   0.002      37.1
+typ        -0.5   0.37535   0.0002  1.316    0.37545   0.038      31.1
+typ        0      0.50000   0.0000  1.314    0.50000   0.000      30.6
+typ        +0.5   0.62465   0.0002  1.315    0.62475   0.041      31.0
+slow       -0.5   0.38653   0.0113  1.186    0.38653   0.002      29.4
+slow       0      0.50000   0.0000  1.185    0.50000   0.000      27.4
+slow       +0.5   0.61347   0.0113  1.186    0.61366   0.085      27.3
+fast       -0.5   0.36178   0.0134  1.450    0.36168   0.035      30.6
+fast       0      0.50000   0.0000  1.448    0.50000   0.000      30.6
+fast       +0.5   0.63832   0.0135  1.450    0.63822   0.037      32.7
+slow_cold  -0.5   0.38653   0.0148  1.120    0.38644   0.042      32.6
+slow_cold  0      0.50000   0.0000  1.119    0.50000   0.000      31.0
+slow_cold  +0.5   0.61347   0.0113  1.121    0.61356   0.042      30.8
 =========  =====  ========  ======  =======  ========  =========  =====
 
 The density error limit is 0.03 at every corner, the power limit 4.5 mW at
@@ -335,8 +341,10 @@ typ and the agreement limit 2 % of full scale. The offsets at slow, fast and
 slow_cold are the cap_cmim corner term of Cref1 against the fixed bench
 sensor (0.011 at slow and 0.014 at fast in the plan's budget), which the
 model follows because it measures the capacitors at the corner. The CPU
-column is the transistor run alone. doc/plots/density_typ.png shows the
-densities at typ against dC, with the model over -0.9 to +0.9 of full scale.
+column is the transistor run alone. The power fell from 1.636 mW with the
+first drawn OTA, mostly by the 92 uA that the feed-forward OTA saves.
+doc/plots/density_typ.png shows the densities at typ against dC with the
+first drawn OTA, and was not made again.
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
 from an operating point solved at VDD = 0, releases reset at 11.75 clocks
@@ -347,10 +355,10 @@ it gave the errors below, against the limit of 0.03.
 Corner     Weighted  Error    CPU
                               (min)
 =========  ========  =======  ======
-typ        0.62471   0.0052   18.2
-slow       0.61373   0.0111   17.4
-fast       0.63804   0.0132   24.4
-slow_cold  0.61373   0.0148   22.0
+typ        0.62471   0.0048   17.0
+slow       0.61333   0.0148   16.2
+fast       0.63843   0.0136   18.2
+slow_cold  0.61373   0.0111   19.4
 =========  ========  =======  ======
 
 6.6 Offset
@@ -370,14 +378,17 @@ instances for that reason).
 =====================================  ==========  ============
 Figure, 20 samples at typ              Value       Limit
 =====================================  ==========  ============
-Offset, mean (% FS)                    -0.030
-Offset, sigma (% FS)                   0.036
-Offset, mean - 3 sigma (% FS)          -0.137      >= -5 (-1)
-Offset, mean + 3 sigma (% FS)          +0.077      <= +5 (+1)
+Offset, mean (% FS)                    -0.059
+Offset, sigma (% FS)                   0.119
+Offset, mean - 3 sigma (% FS)          -0.414      >= -5 (-1)
+Offset, mean + 3 sigma (% FS)          +0.297      <= +5 (+1)
 =====================================  ==========  ============
 
-The figures come from ``signoff sim signoff/enacel.toml offset --corner
-typ`` on the drawn OTA; the limits in parentheses are the stretch row. The
+The figures come from the CI run of section 4; the limits in parentheses
+are the stretch row. The spread is three times that of the first drawn OTA
+(sigma 0.036 % FS). The four times wider auto-zero switches are the likely
+cause, because switch charge-injection mismatch is the largest term of the
+offset budget, but the split between them and the new OTA was not measured. The
 referral was checked once with a known input, on the circuit before the
 review's repairs: a dC of +2 % of full scale read +1.93 % and dC = 0 read
 -0.05 %, so the known step came out as 1.98 % (``signoff sim
@@ -411,25 +422,30 @@ transistor modulator and the model on the same input and clocks, and prints
 the model's weighted density over the same 200 clocks beside the
 transistors'. The ``model_sndr`` bench runs the block benches at slow and the
 model on a coherent 0.7 full-scale sine of 65536 clocks, with noise on and
-off, and takes the SNDR in 5 kHz with a Hann window.
+off, and takes the SNDR in 5 kHz with a periodic Hann window on the raw
+record, bins 0 and 1 left out of the noise.
 
 ============================================  ========  ========  =====
 Figure                                        Value     Limit     Run
 ============================================  ========  ========  =====
-Agreement, worst of 12 runs (% FS, slow, 0)   0.044     <= 2      A
-SNDR at slow, 0.7 FS (dB)                     70.6      >= 64     A
-SNDR at slow, noise off (dB)                  97.4      >= 85     A
-In-band noise of the model's input (aF)       6.79                A
-Peak SNDR at slow (dB)                        71.5                H
-Dynamic range at slow (dB)                    72.3                H
+Agreement, worst of 12 runs (% FS, slow)      0.085     <= 2      A
+SNDR at slow, 0.7 FS (dB)                     73.4      >= 64     A
+SNDR at slow, noise off (dB)                  96.3      >= 85     A
+In-band noise of the model's input (aF)       4.92                A
+Peak SNDR at slow (dB)                        75.5                H
+Dynamic range at slow (dB)                    75.6                H
 ============================================  ========  ========  =====
 
-Run A is the CI run of section 4, and run H is ``make model_sweep``, whose
-table of SNDR against amplitude and overload case is doc/model_sweep.rst.
+Run A is the CI run of section 4, and run H is ``make model_sweep`` on the
+same code, whose table of SNDR against amplitude and overload case is
+doc/model_sweep.rst. The SNDR rose from 70.6 dB with the first drawn OTA,
+with the lower noise of the feed-forward OTA; the window alone moves it by
+0.05 dB on this record.
 The model has no OTA output limit, so its overload case shows the loop's
 own range only. The model's spectrum at slow is doc/plots/model_spectrum_slow.png.
 SNDR on the model varies by about 2 dB with the noise seed (71.8 to 73.8 dB
-over three seeds on design values at slow); the rows use seed 1.
+over three seeds on design values at slow, with the first drawn OTA); the
+rows use seed 1. The spectrum plot was not made again.
 
 6.9 Decimator
 -------------
@@ -474,8 +490,10 @@ doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
 8 Not met
 =========
 
-signoff/pending, which CI prints, lists what is not met. Two items stand
-there. A 223-clock whole-circuit run takes 29 to 40 CPU minutes against the
-aim of 10, so CI runs far over its 30-minute aim, and the bias mirror
-headroom falls to 0.042 and 0.052 V at two crossed corners outside the
-locked ones (design notes, sections 2.8 and 2.9).
+signoff/pending, which CI prints, lists what is not met. Three items stand
+there. A 223-clock whole-circuit run takes 27 to 33 CPU minutes against the
+aim of 10, so CI runs far over its 30-minute aim (81.5 minutes). The bias
+mirror headroom falls to 0.042 and 0.052 V at two crossed corners outside
+the locked ones (design notes, sections 2.8 to 2.10). The faults that the
+review of the plan found in the power-down and sensor-offset modes (P2 to
+P5) wait for those modes, which are not built.

@@ -87,7 +87,8 @@ with the path's gates driven and held, outside the project.
 * Attempt 3, the circuit as built. Mirrors at 10u/2.5u and a 48u/0.5u pair:
   67.98 to 69.19 deg with 5.99 to 10.87 deg bought on the schematic. The
   path carries about 40 % of the loop gain at the p2 crossover. The OTA
-  draws 143.6 uA at typ against 243.1 uA before (``idd_ua``).
+  draws 143.6 uA at typ against 243.1 uA before (``idd_ua``, schematic; 150.9
+  uA extracted).
 
 On the extracted cell (``signoff sim signoff/enacel.toml ota1_ac --corner
 typ,slow,fast,slow_cold`` on the commit that brought the path) the lowest
@@ -522,41 +523,17 @@ start-up runs 16.1 to 20.9. That leaves about 40 minutes of the 120 that a
 CI run may take; the tables of section 2.6 hold the CPU times of the first
 run.
 
-2.10 Fewer switching outputs and solver settings
-------------------------------------------------
-
-Cause: the clock generator drove p1e and p1eb, 40 fF each, that no block
-used, and every edge of theirs added Newton iterations in the 10 ns after
-each clock edge, where most of a run's time goes.
-Fix: their output stages, ports and wire loads are removed (8 devices, 60
-of 2885 equations). Two 10-clock segments of the typ run at +0.5 of full
-scale, run again alone with ``ngspice -b`` from the same checkpoint before
-and after (one thread, two runs side by side on a loaded machine), took
-103.3 and 90.5 CPU seconds before and 95.9 and 83.0 after, 7 to 8 % less,
-with 4380 and 4346 accepted points against 4242 and 4193, the same bits and
-x1 within 5 uV at the end. The modulator's supply current fell from 401.05
-to 399.09 uA. A third segment stopped on its first rung after the change and
-finished on the next (1 ns) with the same bits, while before the change it
-had finished on the first rung and stopped on the second, so the stops fall
-where rounding puts them, as section 2.6 found.
-
-KLU with a 10 ns largest step as a new first rung ahead of the ladder was
-tried on the whole circuit with the feed-forward OTA, at +0.5 of full scale
-at typ and at fast, against the same code with today's ladder (the runs of
-the CI of that commit). The adoption rule was the same bits and x1 within
-10 uV at every checkpoint. At typ the run took 27.8 CPU minutes against
-34.1, with the same density (0.62465), but 10 of the 200 counted bits
-differed and x1 drifted apart by 15 to 60 uV after clock 63 and by 237 uV at
-clock 193. At fast the run took 29.5 CPU minutes against 34.8, with the same
-bits and density (0.63832), but x1 differed by up to 29 uV (clock 213) and
-by more than 10 uV at eight checkpoints. KLU alone with today's ladder, tried
-at typ as well, took 31.2 CPU minutes, moved 14 bits (density 0.62475
-against 0.62465) and one early decision, so x1 differed by a whole DAC step
-at two checkpoints. Neither setting met the rule, so the ladder stays as it
-was (gear, sparse, 2 ns first). Every one of these runs shared the machine
-with other simulations, so their CPU times are a trend only. The bits of a
-run move with rounding at the decision edges, as section 2.6 found for the
-integration method, while the densities agree within 0.0001.
+The feed-forward OTA, the CMFB transients of ``ota1_ac`` and ``noise``, the
+clocked ``integ2_step`` and the removal of p1e changed the cost. A whole
+``.ci/run`` on a clean clone of the commit that recorded the solver
+settings, alone on 8 cores with an empty HOME and CI=true, took 81.5 minutes
+(4890 s) and ended SIGNOFF PASS for both configurations (spec 50 of 50 in
+4724 s, faults 3 of 3). Its modulator runs took 27.3 to 32.7 CPU minutes
+(29.4 to 39.7 with the first drawn OTA), and its start-up runs 16.2 to 19.4
+(16.1 to 20.9). Each of the eight ``ota1_ac`` and ``noise`` runs adds about
+2 CPU minutes for its transient, and ``integ2_step`` a few more. The CI
+time is 5 minutes above the 76.5 of the run alone before, and stays under
+the 90 minutes allowed for it.
 
 2.9 Crossed corners
 -------------------
@@ -582,6 +559,42 @@ slow_cold, so this case is listed in signoff/pending rather than mended.
 The closest of the other figures are the integ1 p1 overshoot (8.4 % at ss,
 3.0 V, 105 C, bcs, against 10 %), the OTA1 margin (63.0 deg there, against
 60) and the EXP/EXN skew (0.24 ns at sf, against 0.5).
+
+2.10 Fewer switching outputs and solver settings
+------------------------------------------------
+
+Cause: the clock generator drove p1e and p1eb, 40 fF each, that no block
+used, and every edge of theirs added Newton iterations in the 10 ns after
+each clock edge, where most of a run's time goes.
+Fix: their output stages, ports and wire loads are removed (8 devices, 60
+of 2885 equations). Two 10-clock segments of the typ run at +0.5 of full
+scale, run again alone with ``ngspice -b`` from the same checkpoint before
+and after (one thread, two runs side by side on a loaded machine), took
+103.3 and 90.5 CPU seconds before and 95.9 and 83.0 after, 7 to 8 % less,
+with 4380 and 4346 accepted points against 4242 and 4193, the same bits and
+x1 within 5 uV at the end. The modulator's supply current fell from 401.05
+to 399.09 uA. A third segment stopped on its first rung after the change and
+finished on the next (1 ns) with the same bits, while before the change it
+had finished on the first rung and stopped on the second, so the stops fall
+where rounding puts them, as section 2.6 found.
+
+KLU with a 10 ns largest step as a new first rung ahead of the ladder was
+tried on the whole circuit with the feed-forward OTA, at +0.5 of full scale
+at typ and at fast, against the same code with today's ladder (runs of a
+clean-clone ``.ci/run`` of that commit, stopped after those runs). The adoption rule was the same bits and x1 within
+10 uV at every checkpoint. At typ the run took 27.8 CPU minutes against
+34.1, with the same density (0.62465), but 10 of the 200 counted bits
+differed and x1 drifted apart by 14 to 60 uV after clock 63 and by 237 uV at
+clock 193. At fast the run took 29.5 CPU minutes against 34.8, with the same
+bits and density (0.63832), but x1 differed by up to 29 uV (clock 213) and
+by more than 10 uV at seven checkpoints. KLU alone with today's ladder, tried
+at typ as well, took 31.2 CPU minutes, moved 14 bits (density 0.62475
+against 0.62465) and one early decision, so x1 differed by a whole DAC step
+at two checkpoints. Neither setting met the rule, so the ladder stays as it
+was (gear, sparse, 2 ns first). Every one of these runs shared the machine
+with other simulations, so their CPU times are a trend only. The bits of a
+run move with rounding at the decision edges, as section 2.6 found for the
+integration method, while the densities agree within 0.0001.
 
 3 Layout
 ========

@@ -213,8 +213,8 @@ that covers it.
      - serious
      - The path drives the outputs through NMOS cascodes of its own and its
        tail is the CMFB device. Long K mirrors bring the mirror pole near
-       the crossovers and the path's zero holds the margin, at 143.6 uA
-       against 243.1 uA of supply (design notes, section 1.1).
+       the crossovers and the path's zero holds the margin, at 150.9 uA
+       against 243.1 uA of supply at typ (design notes, section 1.1).
      - ``ota1_ac`` on the extracted OTA at every corner, rows
        ``ota_ff_pm_gain`` (3 deg or more, 7.8 to 12.8 deg), ``ota_pm_all_loops``
        (65 deg or more, 67.1 to 68.9 deg) and ``ota1_supply_current``
