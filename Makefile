@@ -39,7 +39,7 @@ model_sweep: layout
 
 # datasheet plots: OTA1 loop gain, density against dC at typ, model spectrum
 plots: layout
-	$(PYTHON) -m enacel.plot_loop doc/plots/ota1_loop_gain.png
+	$(PYTHON) -m enacel.plot_loop doc/plots/ota1_loop_gain.png --rerun
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typ --at dcfs=-0.5,0,0.5 --samples 0 \
 	  --out build/plots/density
 	$(PYTHON) -m enacel.plot_model density build/plots/density doc/plots/density_typ.png

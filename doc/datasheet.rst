@@ -343,8 +343,9 @@ sensor (0.011 at slow and 0.014 at fast in the plan's budget), which the
 model follows because it measures the capacitors at the corner. The CPU
 column is the transistor run alone. The power fell from 1.636 mW with the
 first drawn OTA, mostly by the 92 uA that the feed-forward OTA saves.
-doc/plots/density_typ.png shows the densities at typ against dC with the
-first drawn OTA, and was not made again.
+doc/plots/density_typ.png shows the densities at typ against dC, with the
+model over -0.9 to +0.9 of full scale (``make plots`` on the final code,
+whose three typ runs gave the same densities as the CI run).
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
 from an operating point solved at VDD = 0, releases reset at 11.75 clocks
@@ -445,7 +446,8 @@ The model has no OTA output limit, so its overload case shows the loop's
 own range only. The model's spectrum at slow is doc/plots/model_spectrum_slow.png.
 SNDR on the model varies by about 2 dB with the noise seed (71.8 to 73.8 dB
 over three seeds on design values at slow, with the first drawn OTA); the
-rows use seed 1. The spectrum plot was not made again.
+rows use seed 1. ``make plots`` on the final code made the spectrum plot
+from a model_sndr run that gave the same 73.44 dB.
 
 6.9 Decimator
 -------------
