@@ -170,9 +170,10 @@ The decimator is 851 generic cells after synthesis, placed at 49 % in a
 The figures below come from the schematic, with the kit's junction areas and
 cparasitic wire loads and the drawn OTA1 extracted, at the four corners of
 the specification: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 105 C, wcs),
-fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs). The CI
-run of section 4 printed every one of them again, with the same values;
-sections 6.1 to 6.4 name the ``signoff sim`` runs that first gave them.
+fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs). Every
+figure of sections 6.1 to 6.6 comes from the CI run of section 4 unless a
+paragraph names another run. ota2_ac holds no drawn block, so its figures
+are schematic.
 
 6.1 First-integrator OTA
 ------------------------
@@ -254,15 +255,12 @@ Figure                 typ     slow    fast    slow_cold  Limit
 Noise, estimate (aF)   3.83    4.81    3.09    3.69       <= 10
 =====================  ======  ======  ======  =========  =======
 
-The noise and the integ1 figures of section 6.4 come from ``signoff sim
-signoff/enacel.toml integ1 noise --corner typ,slow,fast,slow_cold`` on the
-commit that brought the feed-forward path, with the drawn OTA1. The
-clockgen, DAC2 and integ2 figures come from ``signoff sim
-signoff/enacel.toml clockgen dac2_timing integ2_step --corner
-typ,slow,fast,slow_cold`` after the unused p1e outputs were removed, and the
-bias, driver and comparator figures from the same command on the first
-drawn OTA, whose blocks they do not hold. The first drawn OTA gave 4.21 to 6.63 aF. The share of each change (the
-OTA, the wider auto-zero switches) in the lower figure was not separated.
+The figures of this section and of section 6.4 come from the CI run of
+section 4. The noise, integ1 and DAC2-timing figures are read with the
+extracted OTA1 wherever the bench holds it, and every other block is its
+schematic. The first drawn OTA gave 4.21 to 6.63 aF. The share of each
+change (the OTA, the wider auto-zero switches) in the lower figure was not
+separated.
 
 6.4 First integrator, clocks and comparator
 -------------------------------------------
@@ -280,8 +278,8 @@ DAC2 plates from the plate multiplexer, and reads a2 from the step per cycle.
 Figure                             typ     slow    fast    slow_cold  Limit
 =================================  ======  ======  ======  =========  =========
 integ1 retention per cycle         0.9994  0.9995  0.9994  0.9995     >= 0.999
-integ1 step overshoot, p1 (%)      3.23    3.34    3.24    3.49       <= 10
-integ1 step overshoot, p2 (%)      3.27    4.19    2.99    3.63       <= 10
+integ1 step overshoot, p1 (%)      3.25    3.34    3.24    3.50       <= 10
+integ1 step overshoot, p2 (%)      3.27    4.18    2.98    3.63       <= 10
 p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
 gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
 gap p2 to p1 (ns)                  3.67    4.69    2.88    4.41       2 to 10
@@ -297,7 +295,7 @@ bias cascode Vds - Vdsat (V)       0.232   0.168   0.272   0.127      >= 0.1
 integ2 gain a2                     0.4993  0.4991  0.4994  0.4991     0.49 to 0.51
 =================================  ======  ======  ======  =========  =========
 
-With the feed-forward path the integ1 step overshoots by 3 to 4.2 % in both
+With the feed-forward path the integ1 step overshoots by 3.0 to 4.2 % in both
 phases (7.5 % at slow in p1 with the earlier pair), and the retention is
 0.9994 to 0.9995 (0.9996 to 0.9997 before), from the lower OTA gain. The DAC2
 row counts the plate changes around each non-overlap gap over a bit pattern
@@ -389,8 +387,8 @@ The figures come from the CI run of section 4; the limits in parentheses
 are the stretch row. The spread is three times that of the first drawn OTA
 (sigma 0.036 % FS). The four times wider auto-zero switches are the likely
 cause, because switch charge-injection mismatch is the largest term of the
-offset budget, but the split between them and the new OTA was not measured. The
-referral was checked once with a known input, on the circuit before the
+offset budget, but the split between them and the new OTA was not measured.
+The referral was checked once with a known input, on the circuit before the
 review's repairs: a dC of +2 % of full scale read +1.93 % and dC = 0 read
 -0.05 %, so the known step came out as 1.98 % (``signoff sim
 signoff/enacel.toml offset --corner typ --samples 0 --at dcfs=0.02``, and

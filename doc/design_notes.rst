@@ -535,6 +535,21 @@ settings, alone on 8 cores with an empty HOME and CI=true, took 81.5 minutes
 time is 5 minutes above the 76.5 of the run alone before, and stays under
 the 90 minutes allowed for it.
 
+Cause: ``make sim`` and ``make bench``, tried on a fresh clone, stopped at
+once, because no target built the drawn OTA1 that signoff/enacel.toml
+names, so every run reported no file build/layout/ota_rfc.gds.
+Fix: every target that simulates depends on ``layout``, whose GDS depends on
+the layout script and the schematic; tests/test_make.py checks that ``make
+-n -B`` lists the layout build before the first simulation of each.
+
+Cause: ``.ci/run`` with a bare system PATH stopped at its first pip install,
+because Debian's Python refuses installs into the system (externally
+managed).
+Fix: the packages go into a virtual environment in build/venv, made with
+python3-venv (installed when missing), which then leads PATH. The install
+stage and pytest were run that way with Debian's Python 3.13 and an empty
+HOME; the full ``make test`` ran with the machine's own PATH.
+
 2.9 Crossed corners
 -------------------
 
@@ -633,7 +648,12 @@ wiring adds. The lowest phase margin falls by 1.2 to 2.1 deg, from the
 wiring on the folding and mirror nodes, whose tracks span three rows. These
 two figures are of the first drawn cell. On the cell with the feed-forward
 path the lowest margin falls by 0.3 to 0.9 deg against its schematic, and
-the held-path figures come from the same extracted netlist.
+the held-path figures come from the same extracted netlist. The extracted
+cell with the path holds 83 PSP instances against 72 for the first drawn
+cell (29 devices in the schematic against 32). With the removal of p1e in
+the same CI run, the whole-circuit runs cost 27.3 to 32.7 CPU minutes against
+29.4 to 39.7 before (section 2.8), so the split of the two changes in that
+figure was not measured.
 
 The extracted OTA makes the whole-circuit runs slower. One 10-clock segment
 at typ (segment 5 of the dcfs = 0 run, run again alone with ``ngspice -b``,
@@ -696,6 +716,16 @@ Fix: the capacitors are read from the levels and measured at the corner.
 The drawn sizes give b2/a1 = 1.989 against the plan's 2.0, which moves
 nothing measurable.
 
+Cause: the SNDR took the record's mean out before a symmetric Hann window
+and counted bin 1 as noise. Taking the mean out undoes the window's
+suppression at bin 1, so a clean out-of-band tone between bins read 66 dB
+against 95 dB, and the symmetric window floors a clean sine near 111 dB.
+Fix: a periodic Hann window on the raw record, with bins 0 and 1 left out
+of the noise (``measure.sndr_hann_db``), also in the spectrum plot and in
+the budget's loop SQNR (now 98.3 dB). On the sign-off record, whose +1 and
+-1 counts are equal, the change moves the SNDR by 0.05 dB; the known
+answers in tests/test_measure.py fail on the old code.
+
 4.2 Decimator
 -------------
 
@@ -722,3 +752,16 @@ other.
 Cause: the flow's antenna log is empty when the design is clean, so a clean
 design could not be told from a report that was never written.
 Fix: the runner checks antennas itself on the final database.
+
+Cause: after reset the first three words were flagged valid though the
+pipeline held fewer than 748 bits (all ones read 2,542,124, 12,957,877 and
+15,624,999 before 15,625,000).
+Fix: a two-bit count of output words holds valid low until the fourth word,
+on the 1000th clock after reset. The bench checks that the first valid word
+is the first whose window lies wholly after reset, and the reset test runs
+all ones after a third reset and expects every valid word to read
+15,625,000.
+
+Cause: with a second clocked checker in the reset test, Icarus 13 reported
+``$isunknown({word, valid})`` as unknown on fully known values.
+Fix: each output is tested on its own; a real unknown is still caught.
