@@ -528,6 +528,13 @@ WATCHED = {"modulator": ("v(bs)", "v(vsrc)", "i(vsup)", "i(vcr)"),
            "cmfb": ("v(xap)", "v(xan)", "v(xia.cmc)")}
 
 
+def signoff_paths():
+    """Run folder, header and netlist that signoff gives a command bench;
+    KeyError when one is missing."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     # the modulator plan runs from enacel.model_bench, beside the model, and
@@ -537,9 +544,7 @@ def main(argv=None):
     plan = PLANS[args.plan]
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder, header, netlist = signoff_paths()
         dcfs = plan.dcfs if plan.dcfs is not None else float(os.environ["SIGNOFF_DCFS"])
     except (KeyError, ValueError) as error:
         print(f"checkpoint: environment lacks {error}", file=sys.stderr)

@@ -8,7 +8,6 @@ share of the loop gain at the p2 and p1 crossovers. A short transient of
 integ1 under its real CMFB comes first, and both runs hold the output common
 mode at its settled levels; the figures say how far the deck's levels lie
 from them."""
-import os
 import re
 import subprocess
 import sys
@@ -88,9 +87,7 @@ def share_pct(probe_db):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder, header, netlist = checkpoint.signoff_paths()
     except KeyError as error:
         print(f"feedforward: environment lacks {error}", file=sys.stderr)
         return 2

@@ -19,9 +19,7 @@ COUNTED = 200
 
 
 def environment():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder, header, netlist = checkpoint.signoff_paths()
     vdd = float(os.environ.get("SIGNOFF_VDD", kit.VDD))
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     return folder, header, netlist, vdd, seed

@@ -44,9 +44,7 @@ def capacitance_noise(figures, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder, header, netlist = checkpoint.signoff_paths()
     except KeyError as error:
         print(f"post_noise: environment lacks {error}", file=sys.stderr)
         return 2
