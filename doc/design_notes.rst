@@ -128,8 +128,9 @@ sources, so the a2 row never saw the real phases or the plate multiplexer.
 Fix: the bench runs integ2 from the clock generator (CLK and reset through
 50 Ohm with 1 ns edges) and its plates from platemux, fed by the comparator
 and bit register as in the modulator, on an alternating bit. a2 reads 0.4991
-to 0.4994 over the corners, as before, and each corner costs a few CPU
-minutes more.
+to 0.4994 over the corners, as before. A corner now costs 4.4 CPU minutes
+(the typ deck of the CI run, run again alone with ``ngspice -b``) against a
+few seconds.
 
 1.4 Digital blocks
 ------------------
@@ -531,7 +532,8 @@ settings, alone on 8 cores with an empty HOME and CI=true, took 81.5 minutes
 4724 s, faults 3 of 3). Its modulator runs took 27.3 to 32.7 CPU minutes
 (29.4 to 39.7 with the first drawn OTA), and its start-up runs 16.2 to 19.4
 (16.1 to 20.9). Each of the eight ``ota1_ac`` and ``noise`` runs adds about
-2 CPU minutes for its transient, and ``integ2_step`` a few more. The CI
+2 CPU minutes for its transient (the whole noise bench took 2.1 CPU minutes
+at typ, alone), and each ``integ2_step`` corner about 4.4. The CI
 time is 5 minutes above the 76.5 of the run alone before, and stays under
 the 90 minutes allowed for it.
 
