@@ -16,7 +16,7 @@ vib2  ib2   0     pwl(0 2.0 1u 2.0 1.001u 1.0 1.5u 1.0 1.501u {vdd-0.3})
 * Device under test and a switched-capacitor load on vcm
 * ----------------------------------------------------------------------------
 * 0.3 pF stepped by 0.5 V dumps 150 fC on vcm at each edge.
-xdut  iref vcm ib1 ib2 vdd 0  bias
+xdut  iref vcm ib1 ib2 0 vdd vdd 0  bias
 vsw   sw    0     pulse(0 0.5 600n 1n 1n 199n 400n)
 csw   sw    vcm   0.3p
 

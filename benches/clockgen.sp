@@ -14,7 +14,7 @@ vrst  rstn  0  pwl(0 0 300n 0 301n {vdd})
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
-xdut  clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0  clockgen
+xdut  clk rstn 0 p1 p1b p2 p2b p2e p2eb lat rst rstb pdb vdd 0  clockgen
 cp1   p1    0  0.4p
 cp1b  p1b   0  0.4p
 cp2   p2    0  0.4p

@@ -26,7 +26,7 @@ bn    inns  0     v = v(vdd)/2 - v(vd)/2
 * ----------------------------------------------------------------------------
 * Clocks, comparator and bit register
 * ----------------------------------------------------------------------------
-xclk  clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0  clockgen
+xclk  clk rstn 0 p1 p1b p2 p2b p2e p2eb lat rst rstb pdb vdd 0  clockgen
 cp1   p1    0     0.4p
 cp1b  p1b   0     0.4p
 cp2   p2    0     0.4p
@@ -47,7 +47,7 @@ xreg  v p1 rstn bs bsb vdd 0  bitreg
 * DAC2 drive under test and the v XOR p2 drive it replaces
 * ----------------------------------------------------------------------------
 xdac  vb v bs bsb p2 dacp dacn vdd 0  platemux
-xref  v p2 refp refn vdd 0  drivers
+xref  v p2 vdd refp refn vdd 0  drivers
 
 * 10.4 fF DAC2 capacitor and 20 fF of wiring on every plate
 xcdp  dacp  0     cap_cmim w=2.58u l=2.58u

@@ -13,7 +13,7 @@ rph   phs   ph    50
 * ----------------------------------------------------------------------------
 * Excitation instance and loads
 * ----------------------------------------------------------------------------
-xdut  0 ph exp exn vdd 0  drivers
+xdut  0 ph vdd exp exn vdd 0  drivers
 cexp  exp   0     2.34p
 cexn  exn   0     2.34p
 
@@ -22,8 +22,8 @@ cexn  exn   0     2.34p
 * ----------------------------------------------------------------------------
 * A supply of their own keeps power_mw to the excitation driver.
 vdac  vdac  0     {vdd}
-xdlo  0    ph dlp dln vdac 0  drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u fingers=1
-xdhi  vdac ph dhp dhn vdac 0  drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u fingers=1
+xdlo  0    ph vdac dlp dln vdac 0  drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u fingers=1
+xdhi  vdac ph vdac dhp dhn vdac 0  drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u fingers=1
 xclp  dlp   0     cap_cmim w=5.05u l=5.05u
 xcln  dln   0     cap_cmim w=5.05u l=5.05u
 xchp  dhp   0     cap_cmim w=5.05u l=5.05u

@@ -31,19 +31,21 @@ Vrst   rsts 0    pwl(0 {rst_start} {trel} {rst_start} {trel + 1n} {vdd})
 Rrst   rsts rstn 50
 Irefa  vdd  irefa pwl(0 {iref_start} {tramp} 10u)
 Irefb  vdd  irefb pwl(0 {iref_start} {tramp} 10u)
-Xbiasa irefa vcma ib1a ib2a vdd 0 bias
-Xbiasb irefb vcmb ib1b ib2b vdd 0 bias
+Xbiasa irefa vcma ib1a ib2a 0 vdd vdd 0 bias
+Xbiasb irefb vcmb ib1b ib2b 0 vdd vdd 0 bias
 Rib2a  ib2a vdd  100k
 Rib2b  ib2b vdd  100k
-Xclk   clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0 clockgen
+Xclk   clk rstn 0 p1 p1b p2 p2b p2e p2eb lat rst rstb pdb vdd 0 clockgen
 
 * ----------------------------------------------------------------------------
 * copies, excitation and DAC plates held still
 * ----------------------------------------------------------------------------
 Vlo    lo 0 0
 Vhi    hi 0 {vdd}
-Xia    snap snan xap xan lo hi vcma ib1a p1 p1b p2 p2b p2e p2eb rst rstb vdd 0 integ1
-Xib    snbp snbn xbp xbn lo hi vcmb ib1b p1 p1b p2 p2b p2e p2eb rst rstb vdd 0 integ1
+Xia    snap snan xap xan lo hi vcma ib1a p1 p1b p2 p2b p2e p2eb rst rstb
++      0 0 0 0 0 0 vdd 0 integ1
+Xib    snbp snbn xbp xbn lo hi vcmb ib1b p1 p1b p2 p2b p2e p2eb rst rstb
++      0 0 0 0 0 0 vdd 0 integ1
 Xsa    lo hi snap snan sensor
 Xsb    lo hi snbp snbn sensor
 

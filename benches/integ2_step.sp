@@ -31,7 +31,7 @@ Vclk   clks   0      pulse(0 {vdd} 50n 1n 1n 199n 400n)
 Rclk   clks   clk    50                $ clock source impedance
 Vrst   rsts   0      pwl(0 0 300n 0 301n {vdd})
 Rrst   rsts   rstn   50                $ same as the clock
-Xclk   clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd 0 clockgen
+Xclk   clk rstn 0 p1 p1b p2 p2b p2e p2eb lat rst rstb pdb vdd 0 clockgen
 
 * The clockgen bench's phase loads stand for the first integrator and the
 * wiring.

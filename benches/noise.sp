@@ -13,8 +13,8 @@ Enacel first-integrator sampled noise, auto-zero and integrating phases
 Vsup   vdd  0  {vdd}
 Irefa  vdd  irefa 10u
 Irefb  vdd  irefb 10u
-Xbiasa irefa vcma ib1a ib2a vdd 0 bias
-Xbiasb irefb vcmb ib1b ib2b vdd 0 bias
+Xbiasa irefa vcma ib1a ib2a lo hi vdd 0 bias
+Xbiasb irefb vcmb ib1b ib2b lo hi vdd 0 bias
 Rib2a  ib2a vdd 100k noisy=0
 Rib2b  ib2b vdd 100k noisy=0
 Vhi    hi   0  {vdd}
@@ -25,7 +25,8 @@ Rnin   nin  0  1k noisy=0
 * ----------------------------------------------------------------------------
 * p1 copy: auto-zero, EXP low and EXN high
 * ----------------------------------------------------------------------------
-Xia    snap snan xap xan lo hi vcma ib1a hi lo lo hi lo hi lo hi vdd 0 integ1
+Xia    snap snan xap xan lo hi vcma ib1a hi lo lo hi lo hi lo hi
++      lo lo lo lo lo lo vdd 0 integ1
 Xsa    lo hi snap snan sensor
 
 * ----------------------------------------------------------------------------
@@ -33,7 +34,8 @@ Xsa    lo hi snap snan sensor
 * ----------------------------------------------------------------------------
 * The 1 Gohm resistors only set the floating virtual grounds at DC and are
 * noiseless, so they add nothing to the integrated figure.
-Xib    snbp snbn xbp xbn hi lo vcmb ib1b lo hi hi lo hi lo lo hi vdd 0 integ1
+Xib    snbp snbn xbp xbn hi lo vcmb ib1b lo hi hi lo hi lo lo hi
++      lo lo lo lo lo lo vdd 0 integ1
 Xsb    hi lo snbp snbn sensor
 
 * ----------------------------------------------------------------------------

@@ -63,6 +63,9 @@ XCrp  sp   0    cap_cmim w=5.05u l=5.05u
 Csn   sn   0    1.34p
 Cxn   sn   0    1p
 XCrn  sn   0    cap_cmim w=5.05u l=5.05u
+* offset DAC, 32 units a side, plates on their rails
+XOsp  sp   0    cap_cmim w=1.14u l=1.14u m=32
+XOsn  sn   0    cap_cmim w=1.14u l=1.14u m=32
 
 * auto-zero
 XAzp  outp azp  p1 p1b vdd 0 tgate wn=16u wp=32u
@@ -89,8 +92,20 @@ XClp  outp 0    cap_cmim w=36.5u l=36.5u
 XCln  outn 0    cap_cmim w=36.5u l=36.5u
 
 * floating nodes
-R1    sp   vcm  1G
-R2    sn   vcm  1G
+* The sense nodes return to vcm through 1 Gohm, less a differential servo on
+* the outputs. In p2 and in the gap nothing else sets the differential
+* output at DC, and without it the operating point could land with one
+* output near a rail. The 1 Gohm and 1 F low-pass keeps the servo out of
+* every AC run (a pole at 0.16 nHz); at the operating point it holds the
+* outputs within a few mV of each other.
+Bsvp  svp  0    v=v(vcm)-0.01*(v(outp)-v(outn))
+Bsvn  svn  0    v=v(vcm)+0.01*(v(outp)-v(outn))
+Rsvp  svp  svpf 1G
+Rsvn  svn  svnf 1G
+Csvp  svpf 0    1
+Csvn  svnf 0    1
+R1    sp   svpf 1G
+R2    sn   svnf 1G
 R3    an   vcm  1G
 R4    bn   vcm  1G
 R5    ap   vcm  1G

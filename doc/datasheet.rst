@@ -37,9 +37,11 @@ Port        Direction  Function
 VDD, VSS    supply     3.3 V (3.0 to 3.6 V) and ground
 CLK         input      2.5 MHz clock, 50 % duty, VDD levels
 RST_N       input      active low, clears both integrators and the bit register
+PD          input      power-down, active high, VDD levels (section 7.1)
 IREF        input      10 uA reference current into the IP
 EXP, EXN    output     excitation, rail to rail, in antiphase
 SNSP, SNSN  input      sense nodes, held at the OTA1 inputs
+OFS[5:0]    input      sensor-offset DAC code, two's complement (section 7.2)
 BS          output     bitstream, VDD levels, 1 means the DAC subtracts
 ==========  =========  =====================================================
 

@@ -767,3 +767,65 @@ all ones after a third reset and expects every valid word to read
 Cause: with a second clocked checker in the reset test, Icarus 13 reported
 ``$isunknown({word, valid})`` as unknown on fully known values.
 Fix: each output is tested on its own; a real unknown is still caught.
+
+5 Modes
+=======
+
+5.1 Power-down
+--------------
+
+PD gates CLK once at the clock generator's input, holds reset through the
+clock generator's reset gate (so the bit register, both integrators and both
+CMFB loops are cleared), holds the excitation and DAC1 drivers low through
+the enable of their data gates, and turns the bias block off: gm is pulled to
+VSS, which turns every sink off and returns IREF to VSS through Rcas, ib1 and
+ib2 are pulled to VDD, which leaves both OTAs without gate drive, the VCM
+divider is opened by a series PMOS and the NMOS follower's gate is pulled to
+VSS.
+
+Cause: the first gate held ck low in power-down, which leaves the circuit in
+p2 with lat high. The StrongARM then sat with equal inputs, and the whole
+circuit's operating point in power-down put both of its outputs at 1.48 V,
+with 442 uA drawn from VDD at typ. In the transient the comparator resolved
+with v high, and with p1 low the bit register's master pass device stayed
+on, so v drove 49.9 uA into the master keeper's pull-down, which the clear
+turns on (63.6 uA in all at typ, read from the device currents of the
+settled power-down state).
+Fix: ckn = nor(clk, pd), so ck is high in power-down, the circuit rests in
+p1, the master pass device is off and lat is low, which precharges the
+comparator with its tail off. The gaps stay at 2.86 to 4.44 ns over typ,
+fast and slow_cold (``signoff sim signoff/enacel.toml clockgen``). The same
+keeper current still flows in a normal reset with CLK running, for the half
+clock in which p1 is low and v is high; it ends with reset.
+
+Cause: the PMOS follower's gate gb was first pulled to VDD in power-down.
+The level-shift PMOS XMpa has its well on mid, so its drain junction at gb
+was forward-biased and held mid at 2.44 V, with the lower divider resistor
+drawing current.
+Fix: gb is left to XMpa, which takes it to mid, at VSS once the divider is
+open. The PMOS follower then pulls vcm down to 0.51 to 0.83 V over the
+corners, and nothing flows from VDD.
+
+The ``powerdown`` bench runs the whole circuit from reset, raises PD at 6.25
+clocks and reads the supply current less IREF over clocks 12 to 16: 0.055 uA
+at typ, 0.071 uA at slow, 0.043 uA at fast and 0.046 uA at slow_cold
+(``signoff sim signoff/enacel.toml powerdown`` at the four corners, 1.6 to
+4.2 CPU minutes a corner). The current was still falling slowly at clock 16,
+so these figures are a little high. IREF rests at 0.44 to 0.56 V, and EXP,
+EXN, BS, p1 and lat do not move.
+
+5.2 Loop-gain deck operating point
+----------------------------------
+
+Cause: with the offset DAC and the power-down gates in place, the settled
+CMFB levels that the ``ota1_ac`` deck holds moved by 5 mV (p2 target
+1.6399 V against 1.6447 V). At the new level the deck's operating point
+failed gmin and source stepping, and the transient operating point it fell
+back on put the open-loop gain at 61.9 dB instead of 75.5 dB. In p2 and in
+the gap only 1 Gohm resistors set the sense nodes at DC, so nothing fixed
+the differential output, and the solver could land it anywhere.
+Fix: the sense nodes' 1 Gohm returns go to a differential servo on the
+outputs through a 1 Gohm and 1 F low-pass, which sets the operating point and
+is out of every AC run (a pole at 0.16 nHz). On the same netlist and levels
+the deck then gave 75.50 dB and 68.54 deg, and with the old levels 75.54 dB
+and 68.53 deg (68.53 deg before the servo), so the servo moves no margin.

@@ -53,12 +53,14 @@ def run_deck(folder, name, text, names):
 # ----------------------------------------------------------------------------
 # block runs
 # ----------------------------------------------------------------------------
-# capacitors of the loop as the levels draw them: (file, instance)
+# capacitors of the loop as the levels draw them, and one unit of the offset
+# DAC, whose pair moves dC by one unit: (file, instance)
 DRAWN = {"cref1": ("spice/integ1.sp", "XCrp"),
          "cint1": ("spice/integ1.sp", "XCip"),
          "cs2":   ("spice/integ2.sp", "XCsa"),
          "cref2": ("spice/integ2.sp", "XCra"),
-         "ci2":   ("spice/integ2.sp", "XCia")}
+         "ci2":   ("spice/integ2.sp", "XCia"),
+         "ofs_step": ("spice/ofsdac.sp", "XCp0")}
 CMIM = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\b", re.M | re.I)
 
 

@@ -36,9 +36,25 @@ CAP_RAMP = 1 / 100e-9
 # run plans
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
+class Steps:
+    """A fixture source that steps during the run. The fixture gives it a
+    level at the segment start, the instant of one step and the level after
+    it, as the parameters start, time and end. level holds from clock 0, and
+    steps lists each later (clock, level) in order."""
+
+    start: str
+    time: str
+    end: str
+    level: str
+    steps: tuple
+
+
+@dataclass(frozen=True)
 class Plan:
     """Fixture, segment ends in clocks, the counted window, and the stimulus
-    of the first segment and of every later one (parameters of the fixture)."""
+    of the first segment and of every later one (parameters of the fixture).
+    Sources in stepped take their parameters in each segment from their
+    steps, with the instants counted from the segment's own start."""
 
     fixture: str
     ends: tuple
@@ -49,21 +65,33 @@ class Plan:
     power: bool = True
     dcfs: float = None
     granule: int = 1
+    stepped: tuple = ()
 
 
 FROM_RESET = {"clk_delay": "0", "vdd_start": "{vdd}", "iref_start": "10u",
-              "tramp": "1n", "rst_start": "0", "trel": "{1.75*tclk}"}
+              "tramp": "1n", "rst_start": "0", "trel": "{1.75*tclk}",
+              "pd_start": "0", "tpd": "1n", "pd_end": "0"}
+
+# power-down at full supply from the operating point, PD released at 1.75
+# clocks and reset two clocks later
+FROM_POWER_DOWN = {**FROM_RESET, "pd_start": "1", "tpd": "{1.75*tclk}",
+                   "trel": "{3.75*tclk}"}
 
 LATER = {"clk_delay": f"{LEAD:g}", "vdd_start": "{vdd}", "iref_start": "10u",
-         "tramp": "1n", "rst_start": "{vdd}", "trel": "1n"}
+         "tramp": "1n", "rst_start": "{vdd}", "trel": "1n",
+         "pd_start": "0", "tpd": "1n", "pd_end": "0"}
+
+# an instant after the end of any run, for a step that no segment reaches
+NEVER = "1"
 
 PLANS = {
-    # reset released at 1.75 clocks, 20 settling clocks, then 200 counted
+    # from power-down: PD released at 1.75 clocks, reset at 3.75, 20
+    # settling clocks, then 200 counted
     "modulator": Plan(
         fixture="benches/modulator.sp",
-        ends=(3, *range(13, 224, 10)),
-        first_counted=22,
-        first=FROM_RESET,
+        ends=(5, *range(15, 226, 10)),
+        first_counted=24,
+        first=FROM_POWER_DOWN,
         later=LATER),
     # supply and IREF ramp over 10 clocks, clock starts with the full supply,
     # reset released at 11.75 clocks, 100 clocks counted from clock 32
@@ -73,7 +101,8 @@ PLANS = {
         first_counted=32,
         cycles=100,
         first={"clk_delay": "{10*tclk}", "vdd_start": "0", "iref_start": "0",
-               "tramp": "{10*tclk}", "rst_start": "0", "trel": "{11.75*tclk}"},
+               "tramp": "{10*tclk}", "rst_start": "0", "trel": "{11.75*tclk}",
+               "pd_start": "0", "tpd": "1n", "pd_end": "0"},
         later=LATER,
         power=False,
         dcfs=0.5),
@@ -212,6 +241,30 @@ class Segment:
     def instant(self, clock):
         """Time of the checkpoint before the edge of a clock, in the segment."""
         return (clock - self.start) * TCLK if self.start else clock * TCLK - LEAD
+
+
+def stimulus(plan, start, end):
+    """Parameters of the segment from clock start to clock end. A stepped
+    source takes its level at the segment start and its next step, which
+    may lie past the segment end; two steps of one source inside a segment
+    can't be written, so they fail."""
+    params = dict(plan.first if start == 0 else plan.later)
+    origin = 0.0 if start == 0 else start * TCLK - LEAD
+    stop = end * TCLK - LEAD
+    for source in plan.stepped:
+        level, coming = source.level, []
+        for clock, after in source.steps:
+            if clock * TCLK <= origin:
+                level = after
+            else:
+                coming.append((clock * TCLK - origin, after))
+        if sum(instant < stop - origin for instant, _ in coming) > 1:
+            raise ValueError(f"{source.time}: two steps between clocks {start} and {end}")
+        instant, after = coming[0] if coming else (None, level)
+        params[source.start] = level
+        params[source.time] = NEVER if instant is None else f"{instant:.12g}"
+        params[source.end] = after
+    return params
 
 
 MARK = "checkpoint_mark"
@@ -359,7 +412,7 @@ def run_chain(folder, plan, header, netlist, dcfs, title, watched):
     start, index, first_rung, rerun_end = 0, 0, 0, None
     while start < plan.ends[-1]:
         end = rerun_end or min(end for end in plan.ends if end > start)
-        segment = Segment(index, start, end, plan.first if start == 0 else plan.later, state)
+        segment = Segment(index, start, end, stimulus(plan, start, end), state)
         done = run_segment(folder, segment, header, netlist, plan.fixture, saved, dcfs, title,
                            plan.granule, first_rung)
         if done is None:
@@ -528,6 +581,48 @@ WATCHED = {"modulator": ("v(bs)", "v(vsrc)", "i(vsup)", "i(vcr)"),
            "cmfb": ("v(xap)", "v(xan)", "v(xia.cmc)")}
 
 
+# ----------------------------------------------------------------------------
+# offset DAC setting of the offset plan
+# ----------------------------------------------------------------------------
+def offset_setting(environment):
+    """Sensor imbalance in full scales and offset DAC code, from SIGNOFF_IMB
+    and SIGNOFF_OFS. The code is None when the trim is to choose it."""
+    imbalance = float(environment.get("SIGNOFF_IMB", 0))
+    text = environment.get("SIGNOFF_OFS")
+    if text is None:
+        return imbalance, None
+    code = float(text)
+    if code != math.floor(code) or not -32 <= code <= 31:
+        raise ValueError(f"SIGNOFF_OFS = {text} is not a code of OFS[5:0]")
+    return imbalance, int(code)
+
+
+def trim(folder, header, netlist, vdd, imbalance, code):
+    """The code to run and the offset DAC's mean step (F) at the corner. With
+    no code given, 0 at no imbalance, else the code whose dC, read from the
+    DAC alone as a hub's trim would read it, cancels the imbalance best."""
+    # imported here because offset_dac builds on this module
+    from enacel import offset_dac
+
+    dac = offset_dac.transfer(folder, header, netlist, vdd)
+    if code is None:
+        code = 0 if imbalance == 0 else offset_dac.cancelling_code(dac, imbalance)
+    return code, dac.step
+
+
+def trim_figures(figures, code, step):
+    """The code, the step and the offset left over, in steps."""
+    residual = float(figures["offset_pct_fs"]) / 100 * kit.FULL_SCALE / step
+    return {"ofs_code": code,
+            "step_ff": f"{step * 1e15:.4f}",
+            "residual_steps": f"{residual:.4f}"}
+
+
+def with_params(plan, params):
+    """The plan with parameters added to every segment."""
+    return replace(plan, first={**plan.first, **params}, later={**plan.later, **params})
+
+
 def signoff_paths():
     """Run folder, header and netlist that signoff gives a command bench;
     KeyError when one is missing."""
@@ -549,22 +644,32 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"checkpoint: environment lacks {error}", file=sys.stderr)
         return 2
+    if args.plan == "offset":
+        try:
+            imbalance, code = offset_setting(os.environ)
+        except ValueError as error:
+            print(f"checkpoint: {error}", file=sys.stderr)
+            return 2
     vdd = float(os.environ.get("SIGNOFF_VDD", kit.VDD))
     title = f"Enacel {args.plan} at dcfs {dcfs:g}"
     os.chdir(ROOT)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
+        if args.plan == "offset":
+            code, step = trim(folder / "ofsdac", header, netlist, vdd, imbalance, code)
+            plan = with_params(plan, {"imb": f"{imbalance:g}", "ofs": str(code)})
         chain = run_chain(folder, plan, header, netlist, dcfs, title, WATCHED[args.plan])
         if chain is None:
             return 1
         if args.plan == "offset":
             figures = offset_figures(plan, chain)
+            figures.update(trim_figures(figures, code, step))
         elif args.plan == "integ1":
             figures = integ1_figures(plan, chain)
         else:
             figures = density_figures(plan, chain, dcfs, vdd, folder)
-    except measure.MeasurementError as failure:
+    except (OSError, measure.MeasurementError) as failure:
         print(f"checkpoint: {failure}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -26,6 +26,11 @@ CINT1_UM = 31.5
 CREF1 = cmim(CREF1_UM, CREF1_UM)
 CINT1 = cmim(CINT1_UM, CINT1_UM)
 
+# sensor-offset DAC, 32 units of the smallest cap_cmim on each sense node
+OFS_UNIT_UM = 1.14
+OFS_UNITS = 32
+OFS_ARRAY = OFS_UNITS * cmim(OFS_UNIT_UM, OFS_UNIT_UM)
+
 # ----------------------------------------------------------------------------
 # sensor and timing
 # ----------------------------------------------------------------------------
@@ -33,7 +38,7 @@ CS_REST = 0.67e-12
 FULL_SCALE = 39e-15
 SENSE_PARASITIC = 1e-12
 OTA1_INPUT_CAP = 0.10e-12
-SENSE_NODE_CAP = 2 * CS_REST + SENSE_PARASITIC + CREF1 + OTA1_INPUT_CAP
+SENSE_NODE_CAP = 2 * CS_REST + SENSE_PARASITIC + CREF1 + OFS_ARRAY + OTA1_INPUT_CAP
 F_CLK = 2.5e6
 OSR = 250
 BAND = 5e3

@@ -44,9 +44,10 @@ PARAMETERS = {
     "vos_comp":   "V",
     "qnoise":     "C",
     "t_settle":   "s",
+    "ofs_step":   "F",
 }
 POSITIVE = ("vdd", "cref1", "cint1", "cx", "cs2", "ci2", "cref2", "a1_ugf_hz", "a2_ugf_hz",
-            "retention1", "t_settle")
+            "retention1", "t_settle", "ofs_step")
 NONNEGATIVE = ("cin2", "qnoise")
 
 CORNER_VDD = {"typ": 3.3, "slow": 3.0, "fast": 3.6, "slow_cold": 3.0}
@@ -104,6 +105,7 @@ def nominal(corner="typ"):
         "vos_comp":   0.0,
         "qnoise":     2.2e-16,
         "t_settle":   T_SETTLE,
+        "ofs_step":   kit.cmim(kit.OFS_UNIT_UM, kit.OFS_UNIT_UM, corner),
     }
 
 
@@ -172,11 +174,12 @@ def read_bits(path, cycles, record=False):
 
 
 def simulate(params, cycles, folder, dcfs=0.0, sine=None, seed=1, noise=True, record=False,
-             step=None, rtl=None):
+             step=None, rtl=None, ofs=0):
     """BS bits of cycles clocks from reset, as 0 and 1.
 
     sine is (amplitude in full scale, bin, count), added to dcfs. step is
-    (clock, level): dcfs is replaced by level from that clock on. With
+    (clock, level): dcfs is replaced by level from that clock on. ofs is the
+    offset DAC's code, -32 to 31, which adds ofs steps to dC. With
     record, returns the bits, x1 and x2. The x2 column holds the value
     integrated in p1 of that clock, from the x1 sample of the clock before.
     rtl replaces the model's folder, for fault tests.
@@ -191,6 +194,8 @@ def simulate(params, cycles, folder, dcfs=0.0, sine=None, seed=1, noise=True, re
     if int(count) < 1:
         raise measure.MeasurementError("a sine needs a positive count")
     step_clock, level = (cycles, dcfs) if step is None else step
+    if int(ofs) != ofs or not -32 <= ofs <= 31:
+        raise measure.MeasurementError(f"offset code {ofs} is not a code of OFS[5:0]")
     inputs = [float(dcfs), float(level), float(amplitude)]
     if not all(math.isfinite(value) for value in inputs):
         raise measure.MeasurementError(f"input not finite: {inputs}")
@@ -212,7 +217,7 @@ def simulate(params, cycles, folder, dcfs=0.0, sine=None, seed=1, noise=True, re
     arguments += [f"+dcfs={inputs[0]!r}", f"+dcfs_after={inputs[1]!r}",
                   f"+amplitude={inputs[2]!r}", f"+bin={int(signal)}", f"+count={int(count)}",
                   f"+step={int(step_clock)}", f"+seed={int(seed)}", f"+cycles={cycles}",
-                  f"+record={int(bool(record))}", f"+out={BITS_FILE}"]
+                  f"+record={int(bool(record))}", f"+ofs={int(ofs)}", f"+out={BITS_FILE}"]
     run(folder, [VVP, "-n", str(image), *arguments], "run")
     return read_bits(bits_path, cycles, record)
 

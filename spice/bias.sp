@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.sp: cascode current sinks and VCM buffer
 * ============================================================================
-.subckt bias iref vcm ib1 ib2 vdd vss
+.subckt bias iref vcm ib1 ib2 pd pdb vdd vss
 
 * ----------------------------------------------------------------------------
 * Reference branch
@@ -15,6 +15,10 @@ XRcas   iref  gm    vss   rppd          w=1u   l=185u
 XMcr    gm    iref  xr    vss  sg13_hv_nmos  w=4u   l=1u
 XMmr    xr    gm    vss   vss  sg13_hv_nmos  w=16u  l=2u   ng=4
 
+* power-down: gm to VSS turns every sink off, and IREF returns to VSS
+* through Rcas and this switch, about 0.5 V at the pin
+XMsg    gm    pd    vss   vss  sg13_hv_nmos  w=2u   l=0.45u
+
 * ----------------------------------------------------------------------------
 * Output sinks
 * ----------------------------------------------------------------------------
@@ -23,10 +27,18 @@ XMc1    ib1   iref  x1    vss  sg13_hv_nmos  w=8u   l=1u   ng=2
 XMm2    x2    gm    vss   vss  sg13_hv_nmos  w=16u  l=2u   ng=4
 XMc2    ib2   iref  x2    vss  sg13_hv_nmos  w=4u   l=1u
 
+* power-down: the OTA bias diodes pulled to VDD, so every PMOS of both OTAs
+* has no gate drive and their NMOS references no current
+XMs1    ib1   pdb   vdd   vdd  sg13_hv_pmos  w=1u   l=0.4u
+XMs2    ib2   pdb   vdd   vdd  sg13_hv_pmos  w=1u   l=0.4u
+
 * ----------------------------------------------------------------------------
 * VCM divider and class-AB follower
 * ----------------------------------------------------------------------------
-XRtop   vdd   mid   vss   rhigh         w=1u   l=120u
+* The series switch opens the divider in power-down (9.7 uA otherwise). Its
+* 0.2 kohm is 0.1 % of the upper resistor.
+XMsd    vtop  pd    vdd   vdd  sg13_hv_pmos  w=20u  l=0.4u
+XRtop   vtop  mid   vss   rhigh         w=1u   l=120u
 XRbot   mid   vss   vss   rhigh         w=1u   l=120u
 XCmid   mid   vss   cap_cmim            w=25u  l=25u
 
@@ -44,6 +56,11 @@ XMcs    gb    iref  xs    vss  sg13_hv_nmos  w=2u   l=1u
 * wide for the same reason: a low Vsg keeps XMcs saturated at slow_cold.
 XMna    ga    ga    mid   vss  sg13_hv_nmos  w=4u   l=1u
 XMpa    gb    gb    mid   mid  sg13_hv_pmos  w=30u  l=1u   ng=6
+
+* power-down: the NMOS follower's gate to VSS. gb is left to XMpa, which
+* takes it to mid, at VSS once the divider is open; pulled up it would
+* forward-bias XMpa's well at mid.
+XMsa    ga    pd    vss   vss  sg13_hv_nmos  w=1u   l=0.45u
 
 * followers, six times the diode current
 XMno    vdd   ga    vcm   vss  sg13_hv_nmos  w=24u  l=1u   ng=4

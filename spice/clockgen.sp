@@ -1,22 +1,41 @@
 * ============================================================================
 * clockgen.sp: non-overlapping two-phase clock generator
 * ============================================================================
-.subckt clockgen clk rstn p1 p1b p2 p2b p2e p2eb lat rst rstb vdd vss
+.subckt clockgen clk rstn pd p1 p1b p2 p2b p2e p2eb lat rst rstb pdb vdd vss
+
+* ----------------------------------------------------------------------------
+* Power-down and the clock gated at its input
+* ----------------------------------------------------------------------------
+* pd holds ck high, so no phase and no comparator clock switches, and holds
+* reset, which clears both integrators and the bit register. ck high leaves
+* the circuit in p1 with lat low: with lat high the StrongARM would sit on
+* equal inputs and could rest half-way, drawing current. The gate adds the
+* same two stages to every path, so the non-overlap is unchanged.
+XMPdn      pdb    pd     vss    vss  sg13_hv_nmos  w=1u     l=0.45u
+XMPdp      pdb    pd     vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
+
+* ckn = nor(clk, pd), ck = not ckn
+XMGna      ckn    clk    vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
+XMGnb      ckn    pd     vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
+XMGpa      ckn    clk    ckx    vdd  sg13_hv_pmos  w=2.5u   l=0.4u   $ series pair, as one 1.25u device
+XMGpb      ckx    pd     vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
+XMGin      ck     ckn    vss    vss  sg13_hv_nmos  w=1u     l=0.45u  $ drives the core as the pin did
+XMGip      ck     ckn    vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
 
 * ----------------------------------------------------------------------------
 * Non-overlap core
 * ----------------------------------------------------------------------------
-XMCkn      ckb    clk    vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
-XMCkp      ckb    clk    vdd    vdd  sg13_hv_pmos  w=1.25u  l=0.4u
+XMCkn      ckb    ck     vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
+XMCkp      ckb    ck     vdd    vdd  sg13_hv_pmos  w=1.25u  l=0.4u
 
-* a1 = nor(ckb, f2), a2 = nor(clk, f1)
+* a1 = nor(ckb, f2), a2 = nor(ck, f1)
 XMA1na     a1     ckb    vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
 XMA1nb     a1     f2     vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
 XMA1pa     a1x    ckb    vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
 XMA1pb     a1     f2     a1x    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
-XMA2na     a2     clk    vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
+XMA2na     a2     ck     vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
 XMA2nb     a2     f1     vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
-XMA2pa     a2x    clk    vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
+XMA2pa     a2x    ck     vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
 XMA2pb     a2     f1     a2x    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
 
 * feedback from the late output pins
@@ -97,15 +116,18 @@ XMO2ebp    p2eb   e2i    vdd    vdd  sg13_hv_pmos  w=10u    l=0.4u
 * ----------------------------------------------------------------------------
 * Comparator clock and reset
 * ----------------------------------------------------------------------------
-* lat = nor(p1, clk), taken from the p1 pin so that it rises only once p1
+* lat = nor(p1, ck), taken from the p1 pin so that it rises only once p1
 * has fallen
 XMLatna    lat    p1     vss    vss  sg13_hv_nmos  w=1u     l=0.45u
-XMLatnb    lat    clk    vss    vss  sg13_hv_nmos  w=1u     l=0.45u
-XMLatpa    latx   clk    vdd    vdd  sg13_hv_pmos  w=5u     l=0.4u
+XMLatnb    lat    ck     vss    vss  sg13_hv_nmos  w=1u     l=0.45u
+XMLatpa    latx   ck     vdd    vdd  sg13_hv_pmos  w=5u     l=0.4u
 XMLatpb    lat    p1     latx   vdd  sg13_hv_pmos  w=5u     l=0.4u
 
-XMRn       rst    rstn   vss    vss  sg13_hv_nmos  w=3u     l=0.45u
-XMRp       rst    rstn   vdd    vdd  sg13_hv_pmos  w=7.5u   l=0.4u
+* rst = nand(rstn, pdb): high in reset and in power-down
+XMRna      rst    rstn   rstx   vss  sg13_hv_nmos  w=6u     l=0.45u  $ series pair, as one 3u device
+XMRnb      rstx   pdb    vss    vss  sg13_hv_nmos  w=6u     l=0.45u
+XMRpa      rst    rstn   vdd    vdd  sg13_hv_pmos  w=7.5u   l=0.4u
+XMRpb      rst    pdb    vdd    vdd  sg13_hv_pmos  w=7.5u   l=0.4u
 XMRbn      rstb   rst    vss    vss  sg13_hv_nmos  w=3u     l=0.45u
 XMRbp      rstb   rst    vdd    vdd  sg13_hv_pmos  w=7.5u   l=0.4u
 .ends clockgen

@@ -1,17 +1,23 @@
 * ============================================================================
 * drivers.sp: rail-to-rail XOR driver with matched complementary outputs
 * ============================================================================
-.subckt drivers d ph q qb vdd vss wn=5u wp=12.5u nlen=0.45u plen=0.4u fingers=2
+.subckt drivers d ph en q qb vdd vss wn=5u wp=12.5u nlen=0.45u plen=0.4u fingers=2
 
 * ----------------------------------------------------------------------------
 * Data, both polarities
 * ----------------------------------------------------------------------------
-* These inverters, not the phase line, charge the output gates through the
-* selected transmission gate, which keeps the load on ph small.
-XMDnn      dn     d      vss    vss  sg13_hv_nmos  w=2u     l=0.45u
+* These gates, not the phase line, charge the output gates through the
+* selected transmission gate, which keeps the load on ph small. They are
+* nands with en, so en low puts both high and holds q and qb low.
+* dn = nand(d, en), dt = nand(dn, en)
+XMDnn      dn     d      dnx    vss  sg13_hv_nmos  w=4u     l=0.45u  $ series pair, as one 2u device
+XMDne      dnx    en     vss    vss  sg13_hv_nmos  w=4u     l=0.45u
 XMDnp      dn     d      vdd    vdd  sg13_hv_pmos  w=7u     l=0.4u
-XMDtn      dt     dn     vss    vss  sg13_hv_nmos  w=2u     l=0.45u
+XMDnq      dn     en     vdd    vdd  sg13_hv_pmos  w=1u     l=0.4u   $ power-down only
+XMDtn      dt     dn     dtx    vss  sg13_hv_nmos  w=4u     l=0.45u
+XMDte      dtx    en     vss    vss  sg13_hv_nmos  w=4u     l=0.45u
 XMDtp      dt     dn     vdd    vdd  sg13_hv_pmos  w=7u     l=0.4u
+XMDtq      dt     en     vdd    vdd  sg13_hv_pmos  w=1u     l=0.4u
 
 * ----------------------------------------------------------------------------
 * Phase and its aligned complement

@@ -1,32 +1,34 @@
 * ============================================================================
 * enacel.sp: second-order SC sigma-delta capacitance-to-digital converter
 * ============================================================================
-.subckt enacel VDD VSS CLK RST_N IREF EXP EXN SNSP SNSN BS
+.subckt enacel VDD VSS CLK RST_N PD IREF EXP EXN SNSP SNSN BS
++ OFS0 OFS1 OFS2 OFS3 OFS4 OFS5
 
 * ----------------------------------------------------------------------------
 * clocks and bias
 * ----------------------------------------------------------------------------
-Xclk   CLK RST_N p1 p1b p2 p2b p2e p2eb lat rst rstb VDD VSS clockgen
-Xbias  IREF vcm ib1 ib2 VDD VSS bias
+* rst and rstb hold reset in power-down too, and the bit register takes rstb
+Xclk   CLK RST_N PD p1 p1b p2 p2b p2e p2eb lat rst rstb pdb VDD VSS clockgen
+Xbias  IREF vcm ib1 ib2 PD pdb VDD VSS bias
 
 * ----------------------------------------------------------------------------
 * excitation
 * ----------------------------------------------------------------------------
-Xexc   VSS p2 EXP EXN VDD VSS drivers
+Xexc   VSS p2 pdb EXP EXN VDD VSS drivers
 
 * ----------------------------------------------------------------------------
 * loop
 * ----------------------------------------------------------------------------
 Xint1  SNSP SNSN x1p x1n dac1p dac1n vcm ib1 p1 p1b p2 p2b p2e p2eb
-+      rst rstb VDD VSS integ1
++      rst rstb OFS0 OFS1 OFS2 OFS3 OFS4 OFS5 VDD VSS integ1
 Xint2  x1p x1n x2p x2n dac2p dac2n vcm ib2 p1 p1b p2 p2b p2e p2eb
 +      rst rstb VDD VSS integ2
 Xcmp   x2p x2n lat v vb VDD VSS comparator
-Xreg   v p1 RST_N BS bsb VDD VSS bitreg
+Xreg   v p1 rstb BS bsb VDD VSS bitreg
 
 * Narrow long output devices give the DAC1 plates, about 60 fF with wiring,
 * the same 3 ns edge as the excitation, to avoid an edge skew offset.
-Xdac1  BS p2 dac1p dac1n VDD VSS drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u
+Xdac1  BS p2 pdb dac1p dac1n VDD VSS drivers wn=0.3u wp=0.9u nlen=1.3u plen=1.2u
 +      fingers=1
 
 * The DAC2 plates hold the registered bit until p2 rises, because v already

@@ -4,7 +4,7 @@
 * snsp and snsn are the OTA1 inputs. Charge into snsp lowers x1n, so the
 * differential x1 = x1p - x1n rises with the sensor's dC.
 .subckt integ1 snsp snsn x1p x1n dacp dacn vcm ib p1 p1b p2 p2b p2e p2eb
-+ rst rstb vdd vss
++ rst rstb ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 vdd vss
 
 * ----------------------------------------------------------------------------
 * OTA and common-mode loop
@@ -17,6 +17,11 @@ Xcmfb  x1p x1n cmc vcm vbcm p1 p1b p2 p2b rst rstb vdd vss cmfb_sc
 * ----------------------------------------------------------------------------
 XCrp   dacp snsp  cap_cmim w=5.05u l=5.05u
 XCrn   dacn snsn  cap_cmim w=5.05u l=5.05u
+
+* ----------------------------------------------------------------------------
+* sensor-offset DAC, 32 units a side on the sense nodes
+* ----------------------------------------------------------------------------
+Xofs   snsp snsn ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 p2 p2b vcm vdd vss ofsdac
 
 * ----------------------------------------------------------------------------
 * auto-zero switches, p1

@@ -24,7 +24,7 @@ module decimator_tb;
 
     real vdd, cref1, cint1, cx, cs2, ci2, cref2, cin2;
     real a1_gain_db, a1_ugf_hz, a2_gain_db, a2_ugf_hz, retention1, vos1, vos_comp;
-    real qnoise, t_settle;
+    real qnoise, t_settle, ofs_step;
 
     // ------------------------------------------------------------------------
     // stimulus and checks
@@ -71,6 +71,8 @@ module decimator_tb;
         .clk        (clk),
         .rst_n      (rst_n),
         .dc         (dc),
+        .ofs        (0),
+        .ofs_step   (ofs_step),
         .vdd        (vdd),
         .cref1      (cref1),
         .cint1      (cint1),
@@ -226,6 +228,7 @@ module decimator_tb;
         need("vos_comp", vos_comp);
         need("qnoise", qnoise);
         need("t_settle", t_settle);
+        need("ofs_step", ofs_step);
 
         repeat (4) @(negedge clk);
         rst_n = 1'b1;

@@ -13,9 +13,9 @@ module model_tb;
   // ----------------------------------------------------------------------------
   real vdd, cref1, cint1, cx, cs2, ci2, cref2, cin2;
   real a1_gain_db, a1_ugf_hz, a2_gain_db, a2_ugf_hz;
-  real retention1, vos1, vos_comp, qnoise, t_settle;
+  real retention1, vos1, vos_comp, qnoise, t_settle, ofs_step;
   real dcfs, dcfs_after, amplitude;
-  int  seed, cycles, step, sine_bin, sine_count, record;
+  int  seed, cycles, step, sine_bin, sine_count, record, ofs;
 
   logic clk   = 1'b0;
   logic rst_n = 1'b1;
@@ -46,6 +46,8 @@ module model_tb;
     .clk        (clk),
     .rst_n      (rst_n),
     .dc         (dc),
+    .ofs        (ofs),
+    .ofs_step   (ofs_step),
     .vdd        (vdd),
     .cref1      (cref1),
     .cint1      (cint1),
@@ -90,6 +92,7 @@ module model_tb;
     need_real("vos_comp",   vos_comp);
     need_real("qnoise",     qnoise);
     need_real("t_settle",   t_settle);
+    need_real("ofs_step",   ofs_step);
     need_real("dcfs",       dcfs);
     need_real("dcfs_after", dcfs_after);
     need_real("amplitude",  amplitude);
@@ -99,6 +102,7 @@ module model_tb;
     need_int ("bin",        sine_bin);
     need_int ("count",      sine_count);
     need_int ("record",     record);
+    need_int ("ofs",        ofs);
     if (!$value$plusargs("out=%s", path))
       $fatal(1, "missing parameter +out");
 

@@ -98,8 +98,22 @@ def test_doubled_cref1_halves_deviation(params, tmp_path):
     assert double / single == pytest.approx(0.5, abs=0.02)
 
 
+@pytest.mark.parametrize("code", [-32, -18, 7, 31])
+def test_offset_code_adds_its_steps(params, tmp_path, code):
+    bits = model.simulate(params, FIRST + COUNTED, tmp_path, dcfs=0.2, ofs=code)
+    dc = 0.2 * kit.FULL_SCALE + code * params["ofs_step"]
+    ideal = 0.5 + dc / (4 * params["cref1"])
+    assert measure.density_weighted(counted(bits)) == pytest.approx(ideal, abs=0.002)
+
+
+def test_offset_code_outside_the_register_is_refused(params, tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        model.simulate(params, 10, tmp_path, ofs=32)
+
+
 @pytest.mark.parametrize("module, right, wrong", [
-    ("integ1_model.sv", "(dc - 2.0 * cref1 * dac)", "(dc + 2.0 * cref1 * dac)"),
+    ("integ1_model.sv", "(dc + ofs * ofs_step - 2.0 * cref1 * dac)",
+     "(dc + ofs * ofs_step + 2.0 * cref1 * dac)"),
     ("integ2_model.sv", "* x1 - (2.0 * cref2", "* x1 + (2.0 * cref2"),
 ])
 def test_swapped_dac_sign_is_caught(params, tmp_path, module, right, wrong):

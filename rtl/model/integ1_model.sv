@@ -6,6 +6,8 @@ module integ1_model (
   input  logic rst_n,
   input  logic bs,
   input  real  dc,
+  input  int   ofs,
+  input  real  ofs_step,
   input  real  vexc,
   input  real  cref1,
   input  real  cint1,
@@ -44,9 +46,9 @@ module integ1_model (
       dac    = bs ? 1.0 : -1.0;
       charge = qnoise * $dist_normal(state, 0, 1000000) / 1.0e6;
 
-      // p2 transfer
+      // p2 transfer, the offset DAC adding ofs steps to the sensor's dC
       x1 <= retention * x1
-          + transfer * (vexc / cint1) * (dc - 2.0 * cref1 * dac)
+          + transfer * (vexc / cint1) * (dc + ofs * ofs_step - 2.0 * cref1 * dac)
           + (cx / cint1) * vos
           + charge / cint1;
     end

@@ -16,8 +16,9 @@ MEMS Accelerometers' (U. Sönmez, M.S. thesis, METU, 2011), section 4.1.1.
    ^  drivers                          | CDS, SC  |       | SC CMFB  |       | + SR latch |     |
    |  (rails)                          | CMFB     |       +----^-----+       +------------+     |
    |                                   +----^-----+            | DAC2 (platemux: v[n] in p2) <---+
-   |                                        | DAC1 (v[n-1]) <-- bitreg <-------------------------+
-  clockgen: CLK -> p1, p2, p2e, complements, lat             bias: IREF -> OTA bias currents, VCM
+   |                     OFS[5:0] -> ofsdac |  DAC1 (v[n-1]) <-- bitreg <------------------------+
+   |                     (on SNSP, SNSN)
+  clockgen: CLK, PD -> p1, p2, p2e, complements, lat, reset   bias: IREF, PD -> OTA bias currents, VCM
 ```
 
 ## Ports
@@ -29,9 +30,11 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 | VDD, VSS | supply | 3.3 V (3.0 to 3.6 V) and ground |
 | CLK | input | 2.5 MHz clock, 50 % duty, VDD levels |
 | RST_N | input | active low, clears both integrators and the bit register |
-| IREF | input | 10 uA reference current into the IP |
+| PD | input | power-down, active high, VDD levels: bias, both OTAs, VCM and clocks off, integrators and bit register cleared, EXP, EXN and BS low |
+| IREF | input | 10 uA reference current into the IP, returned to VSS in power-down |
 | EXP, EXN | output | excitation, rail to rail, in antiphase |
 | SNSP, SNSN | input | sense nodes, held at the OTA1 inputs |
+| OFS[5:0] | input | sensor-offset DAC code, two's complement, static while the converter runs |
 | BS | output | bitstream, VDD levels, 1 means the DAC subtracts |
 
 ## Results
