@@ -37,7 +37,8 @@ model_sweep: layout
 	$(PYTHON) -m enacel.model sweep $(SWEEP)/model_sndr_slow.json doc/model_sweep.rst \
 	  --folder $(SWEEP)/runs
 
-# datasheet plots: OTA1 loop gain, density against dC at typ, model spectrum
+# datasheet plots: OTA1 loop gain, density against dC at typ, model spectrum,
+# offset DAC transfer
 plots: layout
 	$(PYTHON) -m enacel.plot_loop doc/plots/ota1_loop_gain.png --rerun
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typ --at dcfs=-0.5,0,0.5 --samples 0 \
@@ -46,6 +47,9 @@ plots: layout
 	$(SIGNOFF) sim $(CONFIG) model_sndr --corner slow --out build/plots/sndr
 	$(PYTHON) -m enacel.plot_model spectrum build/plots/sndr/spec/model_sndr/slow/command.log \
 	  doc/plots/model_spectrum_slow.png
+	$(SIGNOFF) sim $(CONFIG) ofsdac --corner typ,slow,fast,slow_cold --out build/plots/ofsdac
+	$(PYTHON) -m enacel.plot_dac build/plots/ofsdac/spec/ofsdac/*/ofsdac_transfer.txt \
+	  --out doc/plots/ofs_dac_transfer.png
 
 # decimator: reset test and bench around the model in Icarus, then the flow
 logic:

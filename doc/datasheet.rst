@@ -471,7 +471,90 @@ Setup slack, slow and fast Liberty (ns)  316.5, 318.6  >= 0       A
 Hold slack, slow and fast Liberty (ns)   0.417, 0.177  >= 0       A
 =======================================  ============  =========  ===
 
-7 Plots
+7 Modes
+=======
+
+7.1 Power-down
+--------------
+
+PD high turns the bias, both OTAs, the VCM buffer and its divider, and the
+clock generator off. CLK is gated once at the clock generator's input, which
+holds the circuit in p1 with the comparator clock low, so CLK may keep
+running. PD also holds reset, so both integrators, both CMFB loops and the
+bit register are cleared, and EXP, EXN and BS are held low. IREF returns to
+VSS through the reference branch and rests at 0.44 to 0.56 V, and VCM is not
+held. The table gives the supply current in power-down, less IREF, from the
+``powerdown`` bench, which runs the whole circuit from reset, raises PD at
+6.25 clocks and averages the current over clocks 12 to 16 of the transient.
+
+==========  ================  ===========  ==============
+Corner      Current (uA)      IREF (V)     Limit (uA)
+==========  ================  ===========  ==============
+typ         0.055             0.497        1
+slow        0.071             0.556        10
+fast        0.043             0.443        10
+slow_cold   0.046             0.538        10
+==========  ================  ===========  ==============
+
+After PD falls, RST_N must be held low for two clocks or more while the bias
+and VCM settle, and the first 20 clocks after reset are not counted. Every
+density run of section 6.5 starts this way: from an operating point with PD
+high at full supply, PD falls at 1.75 clocks and RST_N rises at 3.75 clocks,
+so the density, power and agreement figures there include wake-up at every
+corner and input. PD rising in mid-run clears x1 within the clock (the
+``modes`` bench reads 0.03 mV at most while PD is high), and after the
+release x1 ramps at 0.9995 of its rate before power-down. The start-up run
+keeps PD low through its supply ramp.
+
+7.2 Sensor-offset DAC
+---------------------
+
+OFS[5:0] adds code x step to the sensor's dC, with the code in two's
+complement (-32 to 31). Each sense node holds 32 units of the kit's smallest
+cap_cmim (1.14 um square). A unit on SNSP swings between VCM and VDD and its
+twin on SNSN between VCM and VSS at the p2 edges, so one pair moves dC by one
+unit and any VCM error cancels between the sides. Binary groups of 1 to 16
+units and one sign unit take one of two rails through one pass device for
+each bit, side and rail, and four rail gates switch on p2. The table gives
+the DAC's transfer from the ``ofsdac`` bench, which counts the DAC alone
+through its 64 codes on ideal phases and reads the charge of every p2 edge
+into sense nodes held at VCM.
+
+==========  ===========  ==============  ==========  =============  ==========
+Corner      Step (fF)    Steps min/max   Range (FS)  Array (fF)     Added C_x
+==========  ===========  ==============  ==========  =============  ==========
+typ         2.132        2.132/2.132     1.69        68.2           2.87 %
+slow        2.327        2.327/2.328     1.85        74.5           3.13 %
+fast        1.936        1.936/1.936     1.54        62.0           2.61 %
+slow_cold   2.326        2.326/2.326     1.85        74.4           3.12 %
+==========  ===========  ==============  ==========  =============  ==========
+
+The limits are a range of 1.5 full scale or more, every step above zero and
+2.44 fF or less, and 5 % or less added to C_x (taken without the OTA input,
+so the figure errs high). The offset bench cancels an imbalance of +1 full
+scale with the code that a trim at the corner finds, and leaves the residual
+given below, against half a step.
+
+==========  ======  =================
+Corner      Code    Residual (steps)
+==========  ======  =================
+typ         -18     0.283
+slow        -17     -0.250
+fast        -20     0.130
+slow_cold   -17     -0.241
+==========  ======  =================
+
+OFS must be static while the converter runs, and should be written while
+RST_N is low or PD is high. To the loop a write in mid-run is a step of dC
+from the next p2 on: the ``modes`` bench writes +8 at a rising CLK edge and
+x1's ramp changes by 37.60 mV a cycle against 37.69 mV expected, with a
+one-off error of 0.67 step in that cycle, because the unused SNSN plates
+move as p2e opens. A write a quarter clock after the edge left 0.02 step.
+The decimated words settle on the third word after a write, as after any
+step of the input. The plot doc/plots/ofs_dac_transfer.png shows dC against
+the code at the four corners.
+
+8 Plots
 =======
 
 Each plot below is made by a committed generator (``make plots``).
@@ -487,9 +570,11 @@ doc/plots/model_spectrum_slow.png   model output spectrum at slow, 0.7 FS
                                     (``enacel.plot_model spectrum``)
 doc/plots/ota_rfc_layout.png        the drawn OTA1 core (``layout/ota_rfc.py``)
 doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
+doc/plots/ofs_dac_transfer.png      offset DAC transfer at the four corners
+                                    (``enacel.plot_dac``)
 ==================================  =========================================
 
-8 Not met
+9 Not met
 =========
 
 signoff/pending, which CI prints, lists what is not met. Three items stand

@@ -798,6 +798,16 @@ fast and slow_cold (``signoff sim signoff/enacel.toml clockgen``). The same
 keeper current still flows in a normal reset with CLK running, for the half
 clock in which p1 is low and v is high; it ends with reset.
 
+Cause: the gate's inverter drove ck with a minimum-length pair, so the core
+saw an edge of about 0.1 ns at fast where the pin had given it 1 ns through
+50 Ohm. At fast the whole-circuit transient then stopped 0.3 ns after almost
+every CLK fall on the 10 ns, 2 ns and 1 ns rungs, with KLU and with the
+sparse solver alike, and the front end did the same (10 of 12 segments of an
+``offset`` run rerun).
+Fix: the ck inverter is 2 um long. A segment that had stopped on its 2 ns
+rung then finished on it, and the gaps stay at 2.86 to 4.69 ns over the four
+corners.
+
 Cause: the PMOS follower's gate gb was first pulled to VDD in power-down.
 The level-shift PMOS XMpa has its well on mid, so its drain junction at gb
 was forward-biased and held mid at 2.44 V, with the lower divider resistor
@@ -829,3 +839,64 @@ outputs through a 1 Gohm and 1 F low-pass, which sets the operating point and
 is out of every AC run (a pole at 0.16 nHz). On the same netlist and levels
 the deck then gave 75.50 dB and 68.54 deg, and with the old levels 75.54 dB
 and 68.53 deg (68.53 deg before the servo), so the servo moves no margin.
+
+5.3 Sensor-offset DAC
+---------------------
+
+The selection is one pass device for each bit, side and rail. Four rail
+gates switch on p2: on SNSP a nor and a nand between VDD and VCM, on SNSN a
+nor and a nand between VCM and VSS, with the sign bit as one input. The rail
+ra swings in the positive sense when OFS5 is low and rb in the negative
+sense when it is high, and each group takes ra when its bit is set and rb
+otherwise, which gives two's complement with 32 units a side and no
+decoder. A plate whose rail does not swing rests at a constant level and
+moves no charge.
+
+Cause: the first ``ofsdac`` bench summed the 0 V sources' currents point by
+point over each edge, and the integration error alone spread the steps from
+1.0 to 2.7 fF.
+Fix: each sense-node source feeds a unity current-controlled source into
+100 fF, whose voltage holds the charge; the rising and falling edges then
+read the same steps (2.1318 fF at typ, 1.9364 to 2.3275 fF over the
+corners), and the plates settle to 0.1 % within 3 to 7 ns at slow_cold.
+
+Cause: a write of OFS at a rising CLK edge, from 0 to +8, added a one-off
+0.67 step to x1 in that cycle (``modes`` bench at typ). With OFS5 low the
+unused SNSN plates rest at VCM while the active ones sit at VSS in p2, so
+the write moves them about 1 ns before p2e opens and part of that charge
+lands on Cint1. The same write a quarter clock later left 0.02 step.
+Fix: none in the circuit, because OFS is static while the converter runs.
+The datasheet asks for OFS to be written in reset or power-down. Parking the
+unused SNSN plates at their p2 level (rails from the inverted sign bit) would
+remove the error at the cost of one more static inverter.
+
+The offset bench's front end had never run at fast before, because its
+locked rows sit at typ. At fast most of its segments stop on the first rung
+and finish on the next, with code 0 as with the cancelling code, so the
+cost comes from the front end and not from the DAC (7.4 to 7.5 CPU minutes
+against 3.4 to 3.9 at the other corners).
+
+5.4 Cost of the modes
+---------------------
+
+The modes add 69 transistors to the modulator (319 to 388 in the
+schematic, 373 to 442 PSP instances with the extracted OTA1): 46 in the
+offset DAC and 23 in the power-down gates of the clock generator (10), the
+bias block (5) and both drivers (8). One 10-clock segment of the typ run at dcfs 0 (clocks 165 to 175),
+run alone with ``ngspice -b`` against a segment of the last CI's typ run of
+the same length (clocks 163 to 173), side by side on the same machine, took
+100.5 CPU s against 81.7 s: 18459 Newton iterations against 16906 and 4.35
+against 3.96 ms of device load an iteration. Without the offset DAC the same
+segment took 17874 iterations at 4.00 ms, so the DAC costs about 9 % a
+segment in device load and the power-down gates about 6 % in iterations,
+from their extra edges.
+
+The same segment with KLU and a 10 ns largest step took 81.9 CPU s (15602
+iterations, 2895 accepted points against 4287), 18.5 % less, which is what
+the modes added. Both are now the first rung of every checkpointed run, as
+the plan for the modes foresaw. Section 2.10 had set the same bits and x1
+within 10 uV as the rule for a solver change and kept the old ladder. That
+rule cannot hold for any change of solver or step, because the bits of the
+loop move with rounding at the decision edges while the densities agree to
+0.0001 (sections 2.6 and 2.10); the rows judge densities, power and
+agreement, and those are compared below.

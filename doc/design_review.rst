@@ -15,9 +15,7 @@ The group D was found by the design team in its own circuit, and the group M
 in the model, its benches and the decimator's sequences. The group N came
 from a review of the finished first version, which met every locked row,
 and the group P from a review of the plan for the feed-forward path and the
-modes, by reading and arithmetic, before any design work on them. P2 to P5
-belong to the modes, which are not built yet, and are listed here once
-fixed.
+modes, by reading and arithmetic, before any design work on them.
 
 The table gives each failing case, its severity, the fix, and the test or run
 that covers it.
@@ -238,6 +236,47 @@ that covers it.
        rule on the zero's place.
      - ``ota1_ac`` with the path driven and held at every corner, and the
        ``integ1`` step rows (3.0 to 4.2 % overshoot, extracted)
+   * - P2
+     - A unit on each sense node swung by the whole supply moves dC by twice
+       its value, so a 2.44 fF step needs 1.22 fF units, below the kit's
+       smallest cap_cmim (2.13 fF with its perimeter).
+     - serious
+     - The units on SNSP swing between VCM and VDD and their twins on SNSN
+       between VCM and VSS, so one pair moves dC by one unit (1.94 to
+       2.33 fF over the corners) and a VCM error cancels.
+     - ``ofsdac`` rows ``ofs_range``, ``ofs_step_min``, ``ofs_step_max``,
+       ``ofs_monotonic`` and ``ofs_added_cap`` at every corner, and the
+       ``offset`` row ``ofs_cancel`` at +1 full scale
+   * - P3
+     - Power-down left 9.7 uA in the VCM divider, and the comparator clock,
+       taken from the CLK pin, kept switching with the phases held.
+     - serious
+     - A series PMOS opens the divider, and CLK is gated once at the clock
+       generator's input, so lat rests low with the phases.
+     - ``powerdown`` rows ``pd_current_typ`` (1 uA), ``pd_current``
+       (10 uA), ``pd_outputs_low`` and ``pd_clock_still`` at every corner,
+       from the settled transient; the planted fault
+       ``tests/faults/bias_divider_on.patch``
+   * - P4
+     - Holding PD through the supply ramp would remove the only test of
+       the CMFB and input pair starting with the excitation running, and
+       would show no wake-up.
+     - serious
+     - PD stays low through the start-up ramp. Every density run starts in
+       power-down at full supply, releases PD and then RST_N two clocks
+       later, and counts 20 + 200 clocks from there.
+     - ``startup`` row at every corner, and the ``modulator`` density,
+       power and agreement rows from power-down
+   * - P5
+     - The feed-forward path, the offset DAC's selection and power-down
+       add devices that would take CI past 90 minutes.
+     - minor
+     - The DAC's selection is one pass device for each bit, side and rail
+       (20 devices) behind four rail gates, and the whole-circuit runs take
+       KLU with a 10 ns first rung, which cut a 10-clock segment from 100.5
+       to 81.9 CPU s, back to its cost before the modes.
+     - one segment timed before and after, and CI's time, in the design
+       notes (section 5.3)
    * - P6
      - The auto-zero switch resistance against the series of the 2 pF load
        and the sense node put a pole of about 103 MHz at slow into the

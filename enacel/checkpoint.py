@@ -25,8 +25,11 @@ from enacel import kit, measure
 ROOT = Path(__file__).resolve().parent.parent
 TCLK = 1 / kit.F_CLK
 LEAD = 10e-9
-LADDER = ("2n", "1n", "0.5n", "0.25n", "0.125n")
+# The 10 ns first rung and KLU cut a fifth of a whole-circuit run, which the
+# offset DAC and power-down gates had added (design notes, section 5.3).
+LADDER = ("10n", "2n", "1n", "0.5n", "0.25n", "0.125n")
 METHOD = "gear"
+SOLVER = "klu"
 
 # slope of the capacitor-reading ramps in the fixtures (1 V in 100 ns)
 CAP_RAMP = 1 / 100e-9
@@ -330,7 +333,7 @@ def deck(segment, header, netlist, fixture, saved, analysis, dcfs, title):
     lines += [f".param {name} = {value}" for name, value in segment.params.items()]
     lines += [f".ic v({node}) = {volts:.17g}" for node, volts in segment.state.items()]
     lines += marks(segment)
-    lines += [f".option method={METHOD}", ".save " + " ".join(saved), *analysis, ".end"]
+    lines += [f".option method={METHOD} {SOLVER}", ".save " + " ".join(saved), *analysis, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -623,6 +626,17 @@ def with_params(plan, params):
     return replace(plan, first={**plan.first, **params}, later={**plan.later, **params})
 
 
+def report(figures, chain, since):
+    """Print the figures of a chained run with its rung figures and the CPU
+    minutes its simulations took after the rusage snapshot since."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {**figures, **rung_figures(chain)}
+    figures["cpu_minutes"] = \
+        f"{(used.ru_utime + used.ru_stime - since.ru_utime - since.ru_stime) / 60:.2f}"
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 def signoff_paths():
     """Run folder, header and netlist that signoff gives a command bench;
     KeyError when one is missing."""
@@ -672,12 +686,7 @@ def main(argv=None):
     except (OSError, measure.MeasurementError) as failure:
         print(f"checkpoint: {failure}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    figures.update(rung_figures(chain))
-    figures["cpu_minutes"] = f"{(used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60:.2f}"
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    report(figures, chain, cpu)
     return 0
 
 

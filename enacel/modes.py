@@ -127,12 +127,7 @@ def main():
     except (OSError, measure.MeasurementError) as failure:
         print(f"modes: {failure}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    figures.update(checkpoint.rung_figures(chain))
-    figures["cpu_minutes"] = f"{(used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60:.2f}"
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    checkpoint.report(figures, chain, cpu)
     return 0
 
 

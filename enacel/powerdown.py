@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from enacel import measure
-from enacel.checkpoint import (FROM_RESET, LATER, LEAD, ROOT, TCLK, Plan, rung_figures,
-                               run_chain, signoff_paths, window_average)
+from enacel.checkpoint import (FROM_RESET, LATER, LEAD, ROOT, TCLK, Plan, report, run_chain,
+                               signoff_paths, window_average)
 
 # ----------------------------------------------------------------------------
 # run plan
@@ -108,12 +108,7 @@ def main():
     except measure.MeasurementError as failure:
         print(f"powerdown: {failure}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    figures.update(rung_figures(chain))
-    figures["cpu_minutes"] = f"{(used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60:.2f}"
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    report(figures, chain, cpu)
     return 0
 
 

@@ -19,8 +19,11 @@ XMGna      ckn    clk    vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
 XMGnb      ckn    pd     vss    vss  sg13_hv_nmos  w=0.5u   l=0.45u
 XMGpa      ckn    clk    ckx    vdd  sg13_hv_pmos  w=2.5u   l=0.4u   $ series pair, as one 1.25u device
 XMGpb      ckx    pd     vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
-XMGin      ck     ckn    vss    vss  sg13_hv_nmos  w=1u     l=0.45u  $ drives the core as the pin did
-XMGip      ck     ckn    vdd    vdd  sg13_hv_pmos  w=2.5u   l=0.4u
+* The ck inverter is long, so ck reaches the core with about the slow edge
+* that the pin gave it. With minimum length, the fast corner's transient
+* stopped at almost every CLK fall.
+XMGin      ck     ckn    vss    vss  sg13_hv_nmos  w=1u     l=2u
+XMGip      ck     ckn    vdd    vdd  sg13_hv_pmos  w=2.5u   l=2u
 
 * ----------------------------------------------------------------------------
 * Non-overlap core
