@@ -59,7 +59,10 @@ cwdn  dacn  0     20f
 cwrp  refp  0     20f
 cwrn  refn  0     20f
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU: with the sparse solver the operating point of the clock generator,
+* comparator and bit register together failed at typ once the power-down
+* gates were in.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 .tran 0.1n 5050n 0 0.5n
 .save v(vdd) v(p1) v(p2) v(v) v(vb) v(bs) v(dacp) v(dacn) v(refp) v(refn)
 

@@ -86,7 +86,10 @@ Xd     x1p x1n x2dp x2dn dacp dacn vcm ibd p1 p1b p2 p2b p2e p2eb
 XCldp  x2dp   0      cap_cmim w=3.6u l=3.6u
 XCldn  x2dn   0      cap_cmim w=3.6u l=3.6u
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU: with the sparse solver the operating point of the clock generator,
+* comparator and bit register together failed at typ once the power-down
+* gates were in.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 .control
 save v(x2qp) v(x2qn) v(x2dp) v(x2dn) v(x1p) v(x1n)

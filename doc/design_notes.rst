@@ -805,8 +805,10 @@ every CLK fall on the 10 ns, 2 ns and 1 ns rungs, with KLU and with the
 sparse solver alike, and the front end did the same (10 of 12 segments of an
 ``offset`` run rerun).
 Fix: the ck inverter is 2 um long. A segment that had stopped on its 2 ns
-rung then finished on it, and the gaps stay at 2.86 to 4.69 ns over the four
-corners.
+rung then finished on it, the gaps stay at 2.86 to 4.69 ns over the four
+corners, and the ``offset`` bench at fast with the cancelling code reran one
+of 6 segments and took 3.85 CPU minutes (``signoff sim`` at fast, imb = 1),
+with the same residual as before (0.130 step).
 
 Cause: the PMOS follower's gate gb was first pulled to VDD in power-down.
 The level-shift PMOS XMpa has its well on mid, so its drain junction at gb
@@ -823,6 +825,24 @@ at typ, 0.071 uA at slow, 0.043 uA at fast and 0.046 uA at slow_cold
 4.2 CPU minutes a corner). The current was still falling slowly at clock 16,
 so these figures are a little high. IREF rests at 0.44 to 0.56 V, and EXP,
 EXN, BS, p1 and lat do not move.
+
+Cause: in the first CI run with the modes, the operating points of the
+``dac2_timing`` and ``integ2_step`` decks failed at typ (gmin stepping,
+source stepping and the transient operating point), which left four rows
+unmeasured. Both decks hold the clock generator, comparator and bit register
+together, whose latches give the solver several states to choose from. The
+old clock generator with only the power-down inverter added failed as well,
+and the old drivers with the new clock generator passed, so no one block is
+at fault: the new devices moved the solver's path.
+Fix: both decks use KLU, as the checkpointed runs do. Their rows then held
+at the four corners (``integ2_gain`` 0.49912 to 0.49944).
+
+Cause: in the same run the offset DAC's transfer, which the ``offset`` bench
+reads for its trim, stopped at an edge under two of the 20 mismatch samples,
+so the offset rows lost two samples.
+Fix: the DAC's transient runs up a ladder of largest steps (5, 2, 1 and
+0.5 ns), as the checkpointed runs do. The failing sample finished on 2 ns
+with a step of 2.130 fF.
 
 5.2 Loop-gain deck operating point
 ----------------------------------

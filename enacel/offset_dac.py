@@ -28,7 +28,9 @@ TCLK = 400e-9
 START = 400e-9
 CODE_MOVES = TCLK / 4
 COUNT = 64
-LARGEST_STEP = "5n"
+# largest steps, tried in turn when a run stops at an edge, as rounding
+# decides under some mismatch samples
+LADDER = ("5n", "2n", "1n", "0.5n")
 CHARGE_CAP = 100e-15
 
 # charge windows: the p2 rise from 40 ns before it to 10 ns before p2 falls,
@@ -74,7 +76,7 @@ def code_of_clock(clock):
     return clock - COUNT if clock >= COUNT // 2 else clock
 
 
-def deck(header, netlist):
+def deck(header, netlist, largest_step=LADDER[0]):
     width, length = characterise.drawn_sizes()["cref1"]
     if width != length:
         raise measure.MeasurementError(f"Cref1 is drawn {width} by {length} um, not square")
@@ -90,7 +92,7 @@ def deck(header, netlist):
              f".param cq = {CHARGE_CAP:g}",
              ".option method=gear",
              ".save v(qp) v(qn) i(vsp) i(vsn) i(vcr)",
-             f".tran 0.1n {stop:.12g} 0 {LARGEST_STEP}",
+             f".tran 0.1n {stop:.12g} 0 {largest_step}",
              ".control", "run", "write ofsdac.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -133,14 +135,20 @@ def transfer(folder, header, netlist, vdd):
     """Simulate the fixture in folder and read every code's dC."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ofsdac.sp").write_text(deck(header, netlist))
-    (folder / "ofsdac.raw").unlink(missing_ok=True)
-    with open(folder / "ofsdac.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "ofsdac.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
-        raise measure.MeasurementError(f"ngspice exited with {done.returncode} on ofsdac.sp")
-    return read_transfer(folder / "ofsdac.raw", vdd)
+    for rung, step in enumerate(LADDER):
+        name = f"ofsdac_{rung}"
+        (folder / f"{name}.sp").write_text(deck(header, netlist, step))
+        (folder / "ofsdac.raw").unlink(missing_ok=True)
+        with open(folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if done.returncode != 0:
+            continue
+        try:
+            return read_transfer(folder / "ofsdac.raw", vdd)
+        except measure.MeasurementError:
+            continue
+    raise measure.MeasurementError(f"ofsdac stopped on every largest step of {' '.join(LADDER)}")
 
 
 # ----------------------------------------------------------------------------
