@@ -101,42 +101,54 @@ Figure                                 Limit           Worst     Corner     Sour
 =====================================  ==============  ========  =========  =========
 OTA1 DC gain                           >= 66 dB        73.7 dB   slow       extracted
 OTA1 UGF, p2 load                      >= 25 MHz       29.8 MHz  slow       extracted
-OTA1 phase margin, every loop          >= 60 (65) deg  67.1 deg  slow       extracted
+OTA1 phase margin, every loop          >= 60 (65) deg  67.3 deg  slow       extracted
 OTA1 common-mode margin                >= 45 deg       88.8 deg  fast       extracted
 OTA1 margin bought by the FF path      >= 3 deg        7.8 deg   slow       extracted
-OTA1 p1 network pole                   >= 300 MHz      380 MHz   slow       extracted
+OTA1 p1 network pole                   >= 300 MHz      375 MHz   slow       extracted
 OTA1 supply current                    <= 243 uA       156.3 uA  slow       extracted
-OTA1 and noise CM levels, real CMFB    <= 5 mV         1.63 mV   fast       extracted
-OTA1 FF path's share of p2 loop gain   >= 8 %          40.3 %    slow_cold  extracted
+OTA1 and noise CM levels, real CMFB    <= 5 mV         1.62 mV   fast       extracted
+OTA1 FF path's share of p2 loop gain   >= 8 %          40.2 %    slow_cold  extracted
 OTA1 gain, drawn cell alone            >= 66 dB        74.4 dB   slow       extracted
 OTA2 phase margin                      >= 60 deg       64.6 deg  fast       schematic
 OTA2 common-mode margin                >= 45 deg       75.5 deg  fast       schematic
-Density error, three inputs            <= 0.03         0.0148    slow_cold  extracted
-Density error at typ                   <= 0.03         0.0002    typ        extracted
-Supply power at typ                    <= 4.5 mW       1.316 mW  typ        extracted
+Density error, three inputs            <= 0.03         0.0135    fast       extracted
+Density error at typ                   <= 0.03         0.0003    typ        extracted
+Supply power at typ                    <= 4.5 mW       1.319 mW  typ        extracted
 Start-up density error                 <= 0.03         0.0148    slow       extracted
-Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.414 %  typ        extracted
-Noise in band (estimate)               <= 10 aF        4.81 aF   slow       extracted
+Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.436 %  typ        extracted
+Noise in band (estimate)               <= 10 aF        4.92 aF   slow       extracted
 Model agreement on density             <= 2 % FS       0.085 %   slow       model
-SNDR, 0.7 FS sine                      >= 64 (69) dB   73.4 dB   slow       model
-SNDR, noise off                        >= 85 dB        96.3 dB   slow       model
+SNDR, 0.7 FS sine                      >= 64 (69) dB   73.2 dB   slow       model
+SNDR, noise off                        >= 85 dB        98.7 dB   slow       model
+Power-down current less IREF, typ      <= 1 uA         0.055 uA  typ        extracted
+Power-down current less IREF           <= 10 uA        0.071 uA  slow       extracted
+Power-down EXP, EXN, BS; p1 and lat    <= 0.1 V        0 V       every      extracted
+Offset DAC range                       >= 1.5 FS       1.54 FS   fast       schematic
+Offset DAC steps                       0.1 to 2.44 fF  2.33 fF   slow       schematic
+Offset DAC share of C_x                <= 5 %          3.13 %    slow       schematic
+Residual after cancelling +1 FS        +-0.5 step      0.28      typ        extracted
+Mid-run OFS write, ramp gain           0.95 to 1.05    0.998     typ        extracted
 Decimator bench failures               0               0         none       Icarus
 Decimator words compared               >= 100          232       none       Icarus
 Decimator unknown outputs after reset  0               0         none       Icarus
 Decimator routing violations           0               0         none       OpenROAD
 Decimator setup slack, slow and fast   >= 0 ns         316.5 ns  slow       OpenSTA
-Decimator hold slack, slow and fast    >= 0 ns         0.177 ns  fast       OpenSTA
+Decimator hold slack, slow and fast    >= 0 ns         0.176 ns  fast       OpenSTA
 =====================================  ==============  ========  =========  =========
 
 Limits in parentheses are the specification's stretch rows, apart from the
 65 deg on the OTA1 margin, which is the project's own design target. Every
-figure of the table comes from one run of the project's CI, ``.ci/run`` on
-a clean clone (empty HOME, CI=true, a copy of the locked limits beside it)
-of the commit that recorded the solver settings after the feed-forward path
-and the review's repairs. It ran ``make test``: pytest (150 passed),
-``signoff run signoff/ota_rfc.toml`` (the drawn cell alone) and ``signoff
-run signoff/enacel.toml`` (spec 50 of 50, faults 3 of 3), both ending
-SIGNOFF PASS, in 81.5 minutes. The rows of the project's own that guard the
+figure of the table comes from run E, one run of the project's CI,
+``.ci/run`` on a clean clone (empty HOME, CI=true, a copy of the locked
+limits beside it) of the commit that gave the modes their step ladder and
+solver. It ran ``make test``: pytest (184 passed), ``signoff run
+signoff/ota_rfc.toml`` (the drawn cell alone) and ``signoff run
+signoff/enacel.toml`` (spec 63 of 63, faults 4 of 4), both ending SIGNOFF PASS,
+in 92.1 minutes alone on 8 cores. Run D, the same on the commit before
+(82.7 minutes), gave every figure equal except four rows and two offset
+samples that it could not measure (design notes, section 5.1). The offset DAC rows are read on the DAC's
+schematic alone; the cancellation and mid-run rows on the front end with the
+extracted OTA1. The rows of the project's own that guard the
 design review's faults (retention, step overshoot, non-overlap, comparator,
 driver edges, DAC2 toggles, bias) are in section 6.4, each with its worst
 corner, from the same run.
@@ -198,30 +210,30 @@ its crossover that the held run lacks. The p1 network pole is the auto-zero
 switch resistance against the series of the output load and the sense
 node.
 
-==============================  ======  ======  ======  =========  ========
+==============================  ======  ======  ======  =========  ======
 Figure                          typ     slow    fast    slow_cold  Limit
-==============================  ======  ======  ======  =========  ========
-DC gain (dB)                    75.5    73.7    75.8    77.0       >= 66
-UGF, p2 load (MHz)              36.0    29.8    43.1    35.6       >= 25
-Lowest margin (deg)             68.5    67.1    68.9    67.6       >= 60
-Open-loop margin (deg)          73.4    75.8    71.7    73.8
-p2 loop margin (deg)            70.1    67.1    71.7    68.8
-p1 loop margin (deg)            68.5    67.7    68.9    67.6
+==============================  ======  ======  ======  =========  ======
+DC gain (dB)                    75.5    73.7    75.8    77.1       >= 66
+UGF, p2 load (MHz)              35.9    29.8    43.1    35.5       >= 25
+Lowest margin (deg)             68.6    67.3    68.9    67.7       >= 60
+Open-loop margin (deg)          73.5    75.9    71.7    73.9
+p2 loop margin (deg)            70.2    67.3    71.8    69.0
+p1 loop margin (deg)            68.6    67.7    68.9    67.7
 CM margin (deg)                 88.9    89.0    88.8    89.0       >= 45
-p2 loop crossover (MHz)         16.4    13.7    19.0    16.8
-p1 loop crossover (MHz)         27.4    22.8    32.1    27.7
-p1 network pole (MHz)           717     380     1259    537        >= 300
-Path held: lowest margin (deg)  58.5    59.3    56.2    59.2
-Path held: UGF (MHz)            22.8    18.6    27.4    22.9
-Margin bought by the path       10.1    7.8     12.8    8.4        >= 3
-Path's share at p2 (%)          41.5    41.8    41.3    40.3       >= 8
-Path's share at p1 (%)          46.2    46.2    46.3    44.6
+p2 loop crossover (MHz)         16.1    13.5    18.7    16.5
+p1 loop crossover (MHz)         27.1    22.6    31.7    27.4
+p1 network pole (MHz)           710     375     1251    531        >= 300
+Path held: lowest margin (deg)  58.5    59.5    56.2    59.4
+Path held: UGF (MHz)            22.7    18.6    27.3    22.9
+Margin bought by the path       10.0    7.8     12.7    8.2        >= 3
+Path's share at p2 (%)          41.4    41.7    41.2    40.2       >= 8
+Path's share at p1 (%)          46.1    46.1    46.2    44.4
 Supply current (uA)             150.9   156.3   144.2   138.1      <= 243
-==============================  ======  ======  ======  =========  ========
+==============================  ======  ======  ======  =========  ======
 
 The limits of 3 deg bought, 8 % share, 300 MHz, 243 uA and the 65 deg design
 target on the lowest margin are rows of the project's own. The figures come
-from the CI run of section 4. With the path held the OTA would miss the
+from run E. With the path held the OTA would miss the
 locked 60 deg at every corner, so the path is part of its stability. The
 first drawn OTA drew 243.1 uA at typ. Both runs hold the output common mode
 at the levels of a 24-clock transient of integ1 under its real CMFB, and
@@ -251,18 +263,19 @@ p2, integrates the noise at the sense nodes and at x1 from 100 kHz to 10 GHz,
 refers each to charge (C_x for p1, Cint1 (1 - beta) for p2), and takes
 1/OSR of the total per-cycle power.
 
-=====================  ======  ======  ======  =========  =======
+=====================  ======  ======  ======  =========  ======
 Figure                 typ     slow    fast    slow_cold  Limit
-=====================  ======  ======  ======  =========  =======
-Noise, estimate (aF)   3.83    4.81    3.09    3.69       <= 10
-=====================  ======  ======  ======  =========  =======
+=====================  ======  ======  ======  =========  ======
+Noise, estimate (aF)   3.92    4.92    3.16    3.78       <= 10
+=====================  ======  ======  ======  =========  ======
 
 The figures of this section and of section 6.4 come from the CI run of
 section 4. The noise, integ1 and DAC2-timing figures are read with the
 extracted OTA1 wherever the bench holds it, and every other block is its
-schematic. The first drawn OTA gave 4.21 to 6.63 aF. The share of each
-change (the OTA, the wider auto-zero switches) in the lower figure was not
-separated.
+schematic. The noise bench holds the offset DAC's 32 units a side with OFS
+at 0 (3.09 to 4.81 aF without them, in the CI run before the modes). The
+first drawn OTA gave 4.21 to 6.63 aF. The share of each change (the OTA, the
+wider auto-zero switches) in the lower figure was not separated.
 
 6.4 First integrator, clocks and comparator
 -------------------------------------------
@@ -276,28 +289,28 @@ the clock generator, comparator, bit register and plate multiplexer on a bit
 pattern. ``integ2_step`` runs integ2 from the same clock generator and its
 DAC2 plates from the plate multiplexer, and reads a2 from the step per cycle.
 
-=================================  ======  ======  ======  =========  =========
+=================================  ======  ======  ======  =========  ============
 Figure                             typ     slow    fast    slow_cold  Limit
-=================================  ======  ======  ======  =========  =========
-integ1 retention per cycle         0.9994  0.9995  0.9994  0.9995     >= 0.999
-integ1 step overshoot, p1 (%)      3.25    3.34    3.24    3.50       <= 10
-integ1 step overshoot, p2 (%)      3.27    4.18    2.98    3.63       <= 10
+=================================  ======  ======  ======  =========  ============
+integ1 retention per cycle         0.9995  0.9994  0.9994  0.9995     >= 0.999
+integ1 step overshoot, p1 (%)      3.28    3.38    3.13    3.60       <= 10
+integ1 step overshoot, p2 (%)      3.85    4.79    3.46    4.16       <= 10
 p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
 gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
 gap p2 to p1 (ns)                  3.67    4.69    2.88    4.41       2 to 10
 comparator, 1 mV decision (ns)     0.57    0.89    0.38    0.64       <= 10
-EXP/EXN crossing skew (ns)         0.02    0.17    0.16    0.12       <= 0.5
-DAC1 to excitation crossing (ns)   0.04    0.36    0.28    0.21       <= 0.5
+EXP/EXN crossing skew (ns)         0.03    0.16    0.16    0.11       <= 0.5
+DAC1 to excitation crossing (ns)   0.04    0.35    0.28    0.21       <= 0.5
 DAC1 to excitation edge time (ns)  0.09    0.81    0.38    0.33       <= 1
 DAC2 plate changes in a gap        1       1       1       1          <= 1
 ota_rfc bias current (uA)          20.03   20.03   20.04   20.03      19 to 21
 ota_fc bias current (uA)           10.02   10.02   10.02   10.01      9.5 to 10.5
 bias mirror Vds - Vdsat (V)        0.128   0.116   0.129   0.194      >= 0.1
-bias cascode Vds - Vdsat (V)       0.232   0.168   0.272   0.127      >= 0.1
+bias cascode Vds - Vdsat (V)       0.232   0.168   0.272   0.126      >= 0.1
 integ2 gain a2                     0.4993  0.4991  0.4994  0.4991     0.49 to 0.51
-=================================  ======  ======  ======  =========  =========
+=================================  ======  ======  ======  =========  ============
 
-With the feed-forward path the integ1 step overshoots by 3.0 to 4.2 % in both
+With the feed-forward path the integ1 step overshoots by 3.1 to 4.8 % in both
 phases (7.5 % at slow in p1 with the earlier pair), and the retention is
 0.9994 to 0.9995 (0.9996 to 0.9997 before), from the lower OTA gain. The DAC2
 row counts the plate changes around each non-overlap gap over a bit pattern
@@ -306,8 +319,10 @@ with changes and repeats, against two for the drive of the first circuit.
 6.5 Whole modulator
 -------------------
 
-The ``modulator`` bench runs the top cell with the bench sensor for 20 + 200
-clocks after reset, in checkpointed segments of 10 clocks, and prints the
+The ``modulator`` bench starts the top cell in power-down at full supply,
+releases PD at 1.75 clocks and RST_N at 3.75 clocks, and runs it with the
+bench sensor for 20 + 200 clocks after reset, in checkpointed segments of 10
+clocks (KLU, with a 10 ns largest step on the first rung), and prints the
 triangular weighted and plain densities, the density error (the larger of
 the two errors) and the supply power over the 200 counted clocks. The
 capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1), with
@@ -322,18 +337,18 @@ of section 4, which ran alone on 8 cores.
 Corner     dcfs   Weighted  Error   Power    Model     Agreement  CPU
                                     (mW)               (% FS)     (min)
 =========  =====  ========  ======  =======  ========  =========  =====
-typ        -0.5   0.37535   0.0002  1.316    0.37545   0.038      31.1
-typ        0      0.50000   0.0000  1.314    0.50000   0.000      30.6
-typ        +0.5   0.62465   0.0002  1.315    0.62475   0.041      31.0
-slow       -0.5   0.38653   0.0113  1.186    0.38653   0.002      29.4
-slow       0      0.50000   0.0000  1.185    0.50000   0.000      27.4
-slow       +0.5   0.61347   0.0113  1.186    0.61366   0.085      27.3
-fast       -0.5   0.36178   0.0134  1.450    0.36168   0.035      30.6
-fast       0      0.50000   0.0000  1.448    0.50000   0.000      30.6
-fast       +0.5   0.63832   0.0135  1.450    0.63822   0.037      32.7
-slow_cold  -0.5   0.38653   0.0148  1.120    0.38644   0.042      32.6
-slow_cold  0      0.50000   0.0000  1.119    0.50000   0.000      31.0
-slow_cold  +0.5   0.61347   0.0113  1.121    0.61356   0.042      30.8
+typ        -0.5   0.37545   0.0003  1.319    0.37545   0.002      29.1
+typ        0      0.50000   0.0000  1.317    0.50000   0.000      27.6
+typ        +0.5   0.62465   0.0002  1.319    0.62475   0.041      28.0
+slow       -0.5   0.38653   0.0113  1.189    0.38653   0.002      27.7
+slow       0      0.50000   0.0000  1.187    0.50000   0.000      25.7
+slow       +0.5   0.61347   0.0113  1.189    0.61366   0.085      26.6
+fast       -0.5   0.36168   0.0135  1.454    0.36168   0.001      30.9
+fast       0      0.50000   0.0000  1.452    0.50000   0.000      34.6
+fast       +0.5   0.63822   0.0134  1.455    0.63822   0.001      34.5
+slow_cold  -0.5   0.38644   0.0112  1.123    0.38634   0.045      33.8
+slow_cold  0      0.50000   0.0000  1.122    0.50000   0.000      34.7
+slow_cold  +0.5   0.61356   0.0112  1.123    0.61356   0.002      32.8
 =========  =====  ========  ======  =======  ========  =========  =====
 
 The density error limit is 0.03 at every corner, the power limit 4.5 mW at
@@ -341,14 +356,15 @@ typ and the agreement limit 2 % of full scale. The offsets at slow, fast and
 slow_cold are the cap_cmim corner term of Cref1 against the fixed bench
 sensor (0.011 at slow and 0.014 at fast in the plan's budget), which the
 model follows because it measures the capacitors at the corner. The CPU
-column is the transistor run alone. The power fell from 1.636 mW with the
-first drawn OTA, mostly by the 92 uA that the feed-forward OTA saves.
-doc/plots/density_typ.png shows the densities at typ against dC, with the
-model over -0.9 to +0.9 of full scale (``make plots`` on the final code,
-whose three typ runs gave the same densities as the CI run).
+column is the transistor run alone, from run D (run E took 29.7 to 36.3). The power fell from 1.636 mW with the
+first drawn OTA, mostly by the 92 uA that the feed-forward OTA saves, and
+rose by 3 uW with the modes. doc/plots/density_typ.png shows the densities
+at typ against dC, with the model over -0.9 to +0.9 of full scale, from
+``make plots`` on the circuit before the modes (its densities then were
+0.37535, 0.50000 and 0.62465).
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
-from an operating point solved at VDD = 0, releases reset at 11.75 clocks
+from an operating point solved at VDD = 0 with PD low, releases reset at 11.75 clocks
 and counts 100 clocks from clock 32, at +0.5 of full scale. In the same run
 it gave the errors below, against the limit of 0.03.
 
@@ -356,10 +372,10 @@ it gave the errors below, against the limit of 0.03.
 Corner     Weighted  Error    CPU
                               (min)
 =========  ========  =======  ======
-typ        0.62471   0.0048   17.0
-slow       0.61333   0.0148   16.2
-fast       0.63843   0.0136   18.2
-slow_cold  0.61373   0.0111   19.4
+typ        0.62471   0.0048   15.7
+slow       0.61333   0.0148   14.2
+fast       0.63843   0.0136   18.1
+slow_cold  0.61373   0.0111   17.0
 =========  ========  =======  ======
 
 6.6 Offset
@@ -379,10 +395,10 @@ instances for that reason).
 =====================================  ==========  ============
 Figure, 20 samples at typ              Value       Limit
 =====================================  ==========  ============
-Offset, mean (% FS)                    -0.059
-Offset, sigma (% FS)                   0.119
-Offset, mean - 3 sigma (% FS)          -0.414      >= -5 (-1)
-Offset, mean + 3 sigma (% FS)          +0.297      <= +5 (+1)
+Offset, mean (% FS)                    -0.073
+Offset, sigma (% FS)                   0.121
+Offset, mean - 3 sigma (% FS)          -0.436      >= -5 (-1)
+Offset, mean + 3 sigma (% FS)          +0.289      <= +5 (+1)
 =====================================  ==========  ============
 
 The figures come from the CI run of section 4; the limits in parentheses
@@ -429,25 +445,28 @@ record, bins 0 and 1 left out of the noise.
 ============================================  ========  ========  =====
 Figure                                        Value     Limit     Run
 ============================================  ========  ========  =====
-Agreement, worst of 12 runs (% FS, slow)      0.085     <= 2      A
-SNDR at slow, 0.7 FS (dB)                     73.4      >= 64     A
-SNDR at slow, noise off (dB)                  96.3      >= 85     A
-In-band noise of the model's input (aF)       4.92                A
+Agreement, worst of 12 runs (% FS, slow)      0.085     <= 2      E
+SNDR at slow, 0.7 FS (dB)                     73.2      >= 64     E
+SNDR at slow, noise off (dB)                  98.7      >= 85     E
+In-band noise of the model's input (aF)       5.04                E
 Peak SNDR at slow (dB)                        75.5                H
 Dynamic range at slow (dB)                    75.6                H
 ============================================  ========  ========  =====
 
-Run A is the CI run of section 4, and run H is ``make model_sweep`` on the
-same code, whose table of SNDR against amplitude and overload case is
-doc/model_sweep.rst. The SNDR rose from 70.6 dB with the first drawn OTA,
+Run E is the CI run of section 4, and run H is ``make model_sweep`` on the
+circuit before the modes, whose table of SNDR against amplitude and overload
+case is doc/model_sweep.rst; it was not rerun with the modes. The model takes
+the offset DAC's code and its step, read at the corner from a ramp of the
+drawn unit (2.33 fF at slow), and adds code x step to dC; the density and
+SNDR runs hold the code at 0. The SNDR rose from 70.6 dB with the first drawn OTA,
 with the lower noise of the feed-forward OTA; the window alone moves it by
 0.05 dB on this record.
 The model has no OTA output limit, so its overload case shows the loop's
 own range only. The model's spectrum at slow is doc/plots/model_spectrum_slow.png.
 SNDR on the model varies by about 2 dB with the noise seed (71.8 to 73.8 dB
 over three seeds on design values at slow, with the first drawn OTA); the
-rows use seed 1. ``make plots`` on the final code made the spectrum plot
-from a model_sndr run that gave the same 73.44 dB.
+rows use seed 1. The spectrum plot comes from ``make plots`` on the circuit
+before the modes (73.44 dB then).
 
 6.9 Decimator
 -------------
@@ -464,11 +483,11 @@ parasitics, with a 5 % derate.
 =======================================  ============  =========  ===
 Figure                                   Value         Limit      Run
 =======================================  ============  =========  ===
-Words compared, failures                 232, 0        >= 100, 0  A
-Unknown outputs after reset              0             0          A
-Routing and antenna violations           0             0          A
-Setup slack, slow and fast Liberty (ns)  316.5, 318.6  >= 0       A
-Hold slack, slow and fast Liberty (ns)   0.417, 0.177  >= 0       A
+Words compared, failures                 232, 0        >= 100, 0  E
+Unknown outputs after reset              0             0          E
+Routing and antenna violations           0             0          E
+Setup slack, slow and fast Liberty (ns)  316.5, 318.6  >= 0       E
+Hold slack, slow and fast Liberty (ns)   0.416, 0.176  >= 0       E
 =======================================  ============  =========  ===
 
 7 Modes
@@ -484,7 +503,7 @@ running. PD also holds reset, so both integrators, both CMFB loops and the
 bit register are cleared, and EXP, EXN and BS are held low. IREF returns to
 VSS through the reference branch and rests at 0.44 to 0.56 V, and VCM is not
 held. The table gives the supply current in power-down, less IREF, from the
-``powerdown`` bench, which runs the whole circuit from reset, raises PD at
+``powerdown`` bench in run E, which runs the whole circuit from reset, raises PD at
 6.25 clocks and averages the current over clocks 12 to 16 of the transient.
 
 ==========  ================  ===========  ==============
@@ -516,7 +535,7 @@ twin on SNSN between VCM and VSS at the p2 edges, so one pair moves dC by one
 unit and any VCM error cancels between the sides. Binary groups of 1 to 16
 units and one sign unit take one of two rails through one pass device for
 each bit, side and rail, and four rail gates switch on p2. The table gives
-the DAC's transfer from the ``ofsdac`` bench, which counts the DAC alone
+the DAC's transfer from the ``ofsdac`` bench in run E, which counts the DAC alone
 through its 64 codes on ideal phases and reads the charge of every p2 edge
 into sense nodes held at VCM.
 
@@ -531,7 +550,7 @@ slow_cold   2.326        2.326/2.326     1.85        74.4           3.12 %
 
 The limits are a range of 1.5 full scale or more, every step above zero and
 2.44 fF or less, and 5 % or less added to C_x (taken without the OTA input,
-so the figure errs high). The offset bench cancels an imbalance of +1 full
+so the figure errs high). The ``offset`` bench of run E cancels an imbalance of +1 full
 scale with the code that a trim at the corner finds, and leaves the residual
 given below, against half a step.
 
@@ -548,8 +567,9 @@ OFS must be static while the converter runs, and should be written while
 RST_N is low or PD is high. To the loop a write in mid-run is a step of dC
 from the next p2 on: the ``modes`` bench writes +8 at a rising CLK edge and
 x1's ramp changes by 37.60 mV a cycle against 37.69 mV expected, with a
-one-off error of 0.67 step in that cycle, because the unused SNSN plates
-move as p2e opens. A write a quarter clock after the edge left 0.02 step.
+one-off error of 1.06 step (5.0 mV) in that cycle, because the unused SNSN
+plates move as p2e opens. A write a quarter clock after the edge left 0.02
+step (a run outside CI, before the clock gate's inverter was lengthened).
 The decimated words settle on the third word after a write, as after any
 step of the input. The plot doc/plots/ofs_dac_transfer.png shows dC against
 the code at the four corners.
@@ -557,7 +577,11 @@ the code at the four corners.
 8 Plots
 =======
 
-Each plot below is made by a committed generator (``make plots``).
+Each plot below is made by a committed generator (``make plots``). The
+loop-gain and offset DAC plots were made on the final code. The density and
+spectrum plots were made on the circuit before the modes and not remade,
+because their four whole-circuit and model runs did not fit beside CI; the
+densities they show differ from run E's by 0.0001 at most.
 
 ==================================  =========================================
 Plot                                Content and generator
@@ -578,9 +602,9 @@ doc/plots/ofs_dac_transfer.png      offset DAC transfer at the four corners
 =========
 
 signoff/pending, which CI prints, lists what is not met. Three items stand
-there. A 223-clock whole-circuit run takes 27 to 33 CPU minutes against the
-aim of 10, so CI runs far over its 30-minute aim (81.5 minutes). The bias
-mirror headroom falls to 0.042 and 0.052 V at two crossed corners outside
-the locked ones (design notes, sections 2.8 to 2.10). The faults that the
-review of the plan found in the power-down and sensor-offset modes (P2 to
-P5) wait for those modes, which are not built.
+there. A 225-clock whole-circuit run takes 29.7 to 36.3 CPU minutes in run E
+against the aim of 10, so CI runs far over its 30-minute aim, and run E
+took 92.1 minutes against the 90-minute ceiling (82.7 in run D).
+The bias mirror headroom falls to 0.042 and 0.052 V at two crossed corners
+outside the locked ones, measured before the power-down switches were added
+(design notes, sections 2.8 to 2.10 and 5.4).

@@ -611,7 +611,8 @@ at two checkpoints. Neither setting met the rule, so the ladder stays as it
 was (gear, sparse, 2 ns first). Every one of these runs shared the machine
 with other simulations, so their CPU times are a trend only. The bits of a
 run move with rounding at the decision edges, as section 2.6 found for the
-integration method, while the densities agree within 0.0001.
+integration method, while the densities agree within 0.0001. Section 5.4
+takes both settings up after all, for the modes.
 
 3 Layout
 ========
@@ -920,3 +921,17 @@ rule cannot hold for any change of solver or step, because the bits of the
 loop move with rounding at the decision edges while the densities agree to
 0.0001 (sections 2.6 and 2.10); the rows judge densities, power and
 agreement, and those are compared below.
+
+In the CI runs with the modes (run E), every density differs from the last
+CI before them (sections 2.8 and 2.10) by 0.0001 at most (typ -0.5 0.37545
+against 0.37535, fast +-0.5 0.36168 and 0.63822 against 0.36178 and
+0.63832, slow_cold +-0.5 0.38644 and 0.61356 against 0.38653 and 0.61347,
+the rest equal), and the worst agreement stays 0.085 % FS. The 12
+modulator runs took 25.7 to 34.7 CPU minutes in run D and 29.7 to 36.3 in
+run E on the same work (27.3 to 32.7 before), the four start-up runs 14.2 to
+18.1 and 17.0 to 21.5 (16.2 to 19.4), the 20 offset samples about
+3 to 5 each, and the new benches about 30 CPU minutes in all (power-down
+4.3, offset DAC 0.7, cancellation 13.2, mid-run 2.9, and the power-down
+fault at typ). CI took 82.7 minutes (run D) and 92.1 minutes (run E) on 8 cores against
+81.5 before, so the same work spreads by a tenth between runs and run E
+went over the 90-minute ceiling.

@@ -37,12 +37,16 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 | OFS[5:0] | input | sensor-offset DAC code, two's complement, static while the converter runs |
 | BS | output | bitstream, VDD levels, 1 means the DAC subtracts |
 
+After PD falls, RST_N must stay low for two clocks or more. OFS[5:0] adds
+its code times one step (1.94 to 2.33 fF over the corners) to the sensor's
+dC and should be written in reset or power-down (datasheet, section 7).
+
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
 clone, at the four corners of the specification (typ, slow, fast,
-slow_cold); it ended SIGNOFF PASS for both configurations in 81.5 minutes on
-8 cores. The OTA1 core is drawn: every bench that holds it simulates its
+slow_cold); it ended SIGNOFF PASS for both configurations in 92.1 minutes
+on 8 cores. The OTA1 core is drawn: every bench that holds it simulates its
 capacitance-only extraction, and the rest of the circuit is the schematic
 with the kit's junction areas and cparasitic wire loads. The datasheet,
 doc/datasheet.rst, names the run behind every figure. Rows not met, not yet
@@ -50,24 +54,28 @@ measured or not yet built are listed in signoff/pending, which CI prints.
 
 | Figure | Bench | Netlist | Result | Limit |
 |---|---|---|---|---|
-| OTA1 DC gain | ota1_ac | extracted OTA1 | 73.7 to 77.0 dB | 66 dB or more |
+| OTA1 DC gain | ota1_ac | extracted OTA1 | 73.7 to 77.1 dB | 66 dB or more |
 | OTA1 UGF with the p2 load | ota1_ac | extracted OTA1 | 29.8 to 43.1 MHz | 25 MHz or more |
-| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | extracted OTA1 | 67.1 to 68.9 deg | 60 deg or more (own target 65) |
-| OTA1 margin bought by the feed-forward path, same netlist held | ota1_ac | extracted OTA1 | 7.8 to 12.8 deg | 3 deg or more (own row) |
-| OTA1 feed-forward path's share of the p2 loop gain | ota1_ac | extracted OTA1 | 40.3 to 41.8 % | 8 % or more (own row) |
+| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | extracted OTA1 | 67.3 to 68.9 deg | 60 deg or more (own target 65) |
+| OTA1 margin bought by the feed-forward path, same netlist held | ota1_ac | extracted OTA1 | 7.8 to 12.7 deg | 3 deg or more (own row) |
+| OTA1 feed-forward path's share of the p2 loop gain | ota1_ac | extracted OTA1 | 40.2 to 41.7 % | 8 % or more (own row) |
 | OTA1 supply current | ota1_ac | extracted OTA1 | 138.1 to 156.3 uA | 243 uA or less (own row) |
 | OTA1 common-mode margin | ota1_ac | extracted OTA1 | 88.8 to 89.0 deg | 45 deg or more |
 | OTA1 open-loop gain, drawn cell alone | ota_rfc_gain | extracted | 74.4 to 77.2 dB | 66 dB or more |
 | OTA2 phase margin | ota2_ac | schematic | 64.6 to 68.7 deg | 60 deg or more |
 | OTA2 common-mode margin | ota2_ac | schematic | 75.5 to 76.5 deg | 45 deg or more |
-| Channel offset, mean and 3 sigma of 20 samples at typ | offset | extracted OTA1 | -0.414 to +0.297 % FS | +-5 % (stretch +-1 %) |
-| Density error at -0.5, 0 and +0.5 of full scale, typ | modulator | extracted OTA1 | 0 to 0.0002 | 0.03 or less |
-| Density error, slow, fast and slow_cold | modulator | extracted OTA1 | 0 to 0.0148 | 0.03 or less |
-| Supply power at typ | modulator | extracted OTA1 | 1.314 to 1.316 mW | 4.5 mW or less |
+| Channel offset, mean and 3 sigma of 20 samples at typ | offset | extracted OTA1 | -0.436 to +0.289 % FS | +-5 % (stretch +-1 %) |
+| Density error at -0.5, 0 and +0.5 of full scale, typ, from power-down | modulator | extracted OTA1 | 0 to 0.0003 | 0.03 or less |
+| Density error, slow, fast and slow_cold, from power-down | modulator | extracted OTA1 | 0 to 0.0135 | 0.03 or less |
+| Supply power at typ | modulator | extracted OTA1 | 1.317 to 1.319 mW | 4.5 mW or less |
 | Start-up density error, four corners | startup | extracted OTA1 | 0.0048 to 0.0148 | 0.03 or less |
-| In-band noise, estimate | noise | extracted OTA1 | 3.09 to 4.81 aF | 10 aF or less |
+| In-band noise, estimate, with the offset DAC | noise | extracted OTA1 | 3.16 to 4.92 aF | 10 aF or less |
 | Model agreement on density, every corner | modulator | model and extracted OTA1 | 0 to 0.085 % FS | 2 % FS or less |
-| SNDR, 0.7 full-scale sine, slow | model_sndr | model | 73.4 dB | 64 dB or more (stretch 69) |
+| SNDR, 0.7 full-scale sine, slow | model_sndr | model | 73.2 dB | 64 dB or more (stretch 69) |
+| Power-down current less IREF | powerdown | extracted OTA1 | 0.043 to 0.071 uA (0.055 at typ) | 1 uA at typ, 10 uA every corner (own rows) |
+| Offset DAC range and steps | ofsdac | schematic | 1.54 to 1.85 FS; 1.94 to 2.33 fF, monotonic | 1.5 FS or more; 2.44 fF or less (own rows) |
+| Offset DAC share of the sense-node capacitance | ofsdac | schematic | 2.61 to 3.13 % | 5 % or less (own row) |
+| Residual after cancelling a +1 full-scale imbalance | offset | extracted OTA1 | -0.25 to +0.28 step | +-0.5 step (own row) |
 | Decimator words compared, failures | decimator_bench | Icarus, model | 232, 0 | 100 or more, 0 |
 | Decimator unknown outputs after reset | decimator_reset | Icarus | 0 | 0 |
 | Decimator routing violations, setup and hold slack at slow and fast | decimator_flow | OpenROAD, OpenSTA | 0; 316.5 and 318.6 ns; 0.416 and 0.176 ns | 0; 0 ns or more |
@@ -76,9 +84,10 @@ The first integrator's OTA is a recycling folded cascode whose feed-forward
 pair drives the outputs through cascodes of its own. Its long mirrors put
 the mirror pole near the loop crossovers, and the path's zero holds the
 margin: with the path's gates held at the input common mode on the same
-extracted netlist, the lowest margin is 56.2 to 59.3 deg. The auto-zero
-switches are sized so that the p1 loop's network pole lies at 380 MHz or
-more. At typ the weighted densities are 0.37535, 0.50000 and 0.62465
+extracted netlist, the lowest margin is 56.2 to 59.5 deg. The auto-zero
+switches are sized so that the p1 loop's network pole lies at 375 MHz or
+more. Every density run starts in power-down. At typ the weighted densities
+are 0.37545, 0.50000 and 0.62465
 against the capacitor-ratio ideals of 0.37520, 0.5 and 0.62480, and the
 real-number model, run by the same bench on parameters from block runs at
 the corner, reads 0.37545, 0.50000 and 0.62475. The errors at the other
@@ -88,10 +97,10 @@ figure with its worst corner, its source and its run.
 
 Every whole-circuit run completes its clocks as checkpointed segments
 (`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
-switching events on a NaN from the kit's PSP devices. One 223-clock run
-costs 27 to 33 CPU minutes on an otherwise idle machine, so a whole
+switching events on a NaN from the kit's PSP devices. One 225-clock run
+costs 26 to 35 CPU minutes on an otherwise idle machine, so a whole
 `.ci/run` takes well over an hour on 8 cores (Enacel design notes, sections
-2.5 to 2.10).
+2.5 to 2.10 and 5.4).
 
 ## Use
 
