@@ -59,12 +59,14 @@ flow:
 	$(PYTHON) -m enacel.logic flow
 
 # ----------------------------------------------------------------------------
-# drawn OTA1 core
+# drawn cells: OTA1 core, first integrator's network, OTA2
 # ----------------------------------------------------------------------------
-layout: build/layout/ota_rfc.gds
+DRAWN := ota_rfc integ1_sc ota_fc
 
-build/layout/ota_rfc.gds: layout/ota_rfc.py spice/ota_rfc.sp
-	$(PYTHON) layout/ota_rfc.py
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py spice/%.sp
+	$(PYTHON) layout/$*.py
 
 # ----------------------------------------------------------------------------
 # design tables
@@ -83,6 +85,8 @@ pytest:
 
 signoff: layout
 	$(SIGNOFF) run signoff/ota_rfc.toml
+	$(SIGNOFF) run signoff/integ1_sc.toml
+	$(SIGNOFF) run signoff/ota_fc.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff

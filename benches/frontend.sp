@@ -95,9 +95,9 @@ XWd1p  dac1p 0 cparasitic c=20f
 XWd1n  dac1n 0 cparasitic c=20f
 
 * ----------------------------------------------------------------------------
-* Cint1 at this corner, read in the first segment
+* Cint1 at this corner, drawn units, read in the first segment
 * ----------------------------------------------------------------------------
 Vci    cit 0 pwl(0 0 100n 1)
-XCi    cit 0 cap_cmim w=31.5u l=31.5u
+XCi    cit 0 cap_cmim w=15.725u l=15.725u m=4
 
 .option rshunt=1e12

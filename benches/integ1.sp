@@ -3,7 +3,7 @@
 * ============================================================================
 * Two copies of integ1 run from one clockgen. In cycle 2 a bench capacitor
 * puts x1 = +0.25 V on one and -0.25 V on the other, then no charge enters for
-* 20 cycles. The difference of the copies cancels charge injection that does
+* the rest of the run. The difference of the copies cancels charge injection that does
 * not depend on x1, so what is left is the leak. enacel.checkpoint includes
 * this after the kit header and the leaf cells, and sets the parameters below
 * for each segment.

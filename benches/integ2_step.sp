@@ -93,17 +93,17 @@ XCldn  x2dn   0      cap_cmim w=3.6u l=3.6u
 
 .control
 save v(x2qp) v(x2qn) v(x2dp) v(x2dn) v(x1p) v(x1n)
-tran 0.1n 4.5u
+tran 0.1n 2.9u
 
 let x2q = v(x2qp) - v(x2qn)
 let x2d = v(x2dp) - v(x2dn)
 let x1  = v(x1p) - v(x1n)
 
-* x2 held late in p2, after integrations 0 to 10
-let xq = vector(11)
-let xd = vector(11)
+* x2 held late in p2, after integrations 0 to 6
+let xq = vector(7)
+let xd = vector(7)
 let k = 0
-while k < 11
+while k < 7
   let tk = 440e-9 + 400e-9*k
   unlet sq sd
   meas tran sq find x2q at=$&tk
@@ -112,19 +112,19 @@ while k < 11
   let xd[k] = sd
   let k = k + 1
 end
-meas tran x1v find x1 at=4440n
+meas tran x1v find x1 at=2840n
 
 * per-cycle steps, DAC sign +1 in odd cycles
-let sign = vector(10)
+let sign = vector(6)
 let s = 1
 let k = 0
-while k < 10
+while k < 6
   let sign[k] = s
   let s = -s
   let k = k + 1
 end
-let stepq = xq[1,10] - xq[0,9]
-let stepd = xd[1,10] - xd[0,9]
+let stepq = xq[1,6] - xq[0,5]
+let stepd = xd[1,6] - xd[0,5]
 
 let a2_meas  = mean(stepq) / x1v
 let dac_step = mean(sign * (stepd - stepq))

@@ -57,9 +57,9 @@ Xsens  EXP EXN SNSP SNSN sensor dc={dcfs*39f}
 Cbs    BS 0 0.2p
 
 * ----------------------------------------------------------------------------
-* Cref1 at this corner, read in the first segment
+* Cref1 at this corner, drawn units, read in the first segment
 * ----------------------------------------------------------------------------
 Vcr    crt 0 pwl(0 0 100n 1)
-XCr    crt 0 cap_cmim w=5.05u l=5.05u
+XCr    crt 0 cap_cmim w=3.555u l=3.555u m=2
 
 .option rshunt=1e12

@@ -5,12 +5,13 @@
 * and the leaf cells. Both sense nodes are held at VCM by 0 V sources, and
 * OFS5 to OFS0 count the code up by one each clock, so clock n carries the
 * unsigned code n (two's complement n - 64 from clock 32 on). The code moves
-* a quarter clock after the clock starts and p2 rises at half a clock.
+* a quarter clock after the clock starts and p2 rises at half a clock. The
+* first integrator's network holds the units, with every switch of its own
+* open, and the offset DAC's drivers take the phases.
 .param tclk       = 400n
 .param tedge      = 3n
 .param tstart     = 400n
 .param tbit       = {tclk/4}
-.param cref_side  = 5.05u
 .param cq         = 100f
 
 * ----------------------------------------------------------------------------
@@ -20,15 +21,16 @@ Vdd    vdd   0     {vdd}
 Vcm    vcm   0     {vdd/2}
 
 * ----------------------------------------------------------------------------
-* sense nodes, ramped by 1 V in 100 ns before the count, then at VCM
+* sense nodes, then the DAC1 plates, ramped by 1 V in 100 ns before the count
 * ----------------------------------------------------------------------------
+* The sense-node ramp reads every capacitance of the network on each sense
+* node, and the plate ramp Cref1 alone, with the sense nodes held.
 Vramp  ramp  vcm   pwl(0 0 10n 0 110n 1 120n 1 140n 0)
 Vsp    snsp  ramp  0
 Vsn    snsn  ramp  0
-
-* Cref1 at its drawn size, on the same ramp
-Vcr    tcr   ramp  0
-XCr    tcr   0     cap_cmim w={cref_side} l={cref_side}
+Vdac   dac   0     pwl(0 0 150n 0 250n 1 260n 1 280n 0)
+Vdp    dacp  dac   0
+Vdn    dacn  dac   0
 
 * ----------------------------------------------------------------------------
 * charge into each sense node, integrated on cq
@@ -61,4 +63,7 @@ Vofs5  ofs5  0     pulse(0 {vdd} {tstart + tbit + 32*tclk} {tedge} {tedge} {32*t
 * ----------------------------------------------------------------------------
 * device
 * ----------------------------------------------------------------------------
-Xdut   snsp snsn ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 p2 p2b vcm vdd 0 ofsdac
+Xdut   pp0 pp1 pp2 pp3 pp4 rbp pn0 pn1 pn2 pn3 pn4 rbn
++      ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 p2 p2b vcm vdd 0 ofsdac
+Xsc    snsp snsn vcm vcm dacp dacn vcm 0 vdd 0 vdd 0 vdd 0 vdd
++      pp0 pp1 pp2 pp3 pp4 rbp pn0 pn1 pn2 pn3 pn4 rbn vdd 0 integ1_sc

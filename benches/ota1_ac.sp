@@ -56,30 +56,18 @@ Rfhn  fgn  fgc  {ffpath > 0.5 ? 1e15 : 1m}
 * ----------------------------------------------------------------------------
 * integ1 network
 * ----------------------------------------------------------------------------
-* sense nodes
+* The sensor's rest capacitances and its 1 pF parasitic sit on the sense
+* nodes beside the network, whose Cref1, offset DAC units, Cint1 and
+* switches are the first integrator's own. Every plate that a driver holds
+* is an AC ground, and the 0 V sources in x1 give the auto-zero current.
 Csp   sp   0    1.34p
 Cxp   sp   0    1p
-XCrp  sp   0    cap_cmim w=5.05u l=5.05u
 Csn   sn   0    1.34p
 Cxn   sn   0    1p
-XCrn  sn   0    cap_cmim w=5.05u l=5.05u
-* offset DAC, 32 units a side, plates on their rails
-XOsp  sp   0    cap_cmim w=1.14u l=1.14u m=32
-XOsn  sn   0    cap_cmim w=1.14u l=1.14u m=32
-
-* auto-zero
-XAzp  outp azp  p1 p1b vdd 0 tgate wn=16u wp=32u
-Vazp  azp  sn   0
-XAzn  outn azn  p1 p1b vdd 0 tgate wn=16u wp=32u
-Vazn  azn  sp   0
-
-* integrating capacitors
-XIin  sn   an   p2e p2eb vdd 0 tgate wn=4u wp=8u
-XCin  an   bn   cap_cmim w=31.5u l=31.5u
-XIon  bn   outp p2 p2b vdd 0 tgate wn=4u wp=8u
-XIip  sp   ap   p2e p2eb vdd 0 tgate wn=4u wp=8u
-XCip  ap   bp   cap_cmim w=31.5u l=31.5u
-XIop  bp   outn p2 p2b vdd 0 tgate wn=4u wp=8u
+Vazp  outp lxp  0
+Vazn  outn lxn  0
+Xsc   sp sn lxp lxn 0 0 vcm p1 p1b p2 p2b p2e p2eb 0 vdd
++     0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 integ1_sc
 
 * second integrator sampling, wiring and the 2 pF output loads
 XSp   outp s2p  p2 p2b vdd 0 tgate wn=2u wp=4u
@@ -106,10 +94,6 @@ Csvp  svpf 0    1
 Csvn  svnf 0    1
 R1    sp   svpf 1G
 R2    sn   svnf 1G
-R3    an   vcm  1G
-R4    bn   vcm  1G
-R5    ap   vcm  1G
-R6    bp   vcm  1G
 R7    s2p  vcm  1G
 R8    s2n  vcm  1G
 * cmc has no DC path in any phase. Its level comes through 1 Gohm from a
@@ -119,6 +103,12 @@ R8    s2n  vcm  1G
 Vcmt  cmt  0    {vdd/2}
 Bcm   cmdc 0    v=v(vbcm)+20*(v(outp)+v(outn)-2*v(cmt))
 R9    cmc  cmdc 1G
+
+* With the drawn network the p2 operating point can find a second solution,
+* both outputs near 0.3 V and cmc below ground, so the outputs and sense
+* nodes start from vdd/2 and the cmc gate from its settled 0.85 to 0.9 V.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sp)={vdd/2} v(sn)={vdd/2}
+.nodeset v(cmc)=0.9 v(cmcg)=0.9 v(cmci)=0.9
 
 * ----------------------------------------------------------------------------
 * Loop gains and margins

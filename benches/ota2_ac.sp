@@ -120,7 +120,10 @@ meas ac gain_db find aoldb at=1k
 meas ac ugf_hz when aoldb=0
 meas ac ph_ol find aolph when aoldb=0
 let ugf_mhz = ugf_hz/1e6
-let pm_ol   = 180 + ph_ol
+
+* Margins are wrapped into (-180, 180], because the unwrapped phase of the
+* extracted OTA's loops can start a turn above the schematic's.
+let pm_ol   = 180 + ph_ol - 360*ceil(ph_ol/360)
 
 * differential loops
 let tv   = -(v(xd1v.sump) - v(xd1v.sumn)) / (v(xd1v.gatep) - v(xd1v.gaten))
@@ -141,8 +144,8 @@ let t2ph = 180/pi*cph(t2)
 meas ac fc_p2 when t2db=0
 meas ac ph_p2 find t2ph when t2db=0
 
-let pm_p1 = 180 + ph_p1
-let pm_p2 = 180 + ph_p2
+let pm_p1 = 180 + ph_p1 - 360*ceil(ph_p1/360)
+let pm_p2 = 180 + ph_p2 - 360*ceil(ph_p2/360)
 
 * common-mode loops
 let tv   = -v(xc1v.cmc) / v(xc1v.cmcg)
@@ -172,9 +175,9 @@ let c0ph = 180/pi*cph(c0)
 meas ac fcm_gap when c0db=0
 meas ac phcm_gap find c0ph when c0db=0
 
-let cmpm_p1  = 180 + phcm_p1
-let cmpm_p2  = 180 + phcm_p2
-let cmpm_gap = 180 + phcm_gap
+let cmpm_p1  = 180 + phcm_p1 - 360*ceil(phcm_p1/360)
+let cmpm_p2  = 180 + phcm_p2 - 360*ceil(phcm_p2/360)
+let cmpm_gap = 180 + phcm_gap - 360*ceil(phcm_gap/360)
 
 print pm_ol pm_p1 pm_p2 fc_p1 fc_p2
 print cmpm_p1 cmpm_p2 cmpm_gap fcm_p1 fcm_p2 fcm_gap

@@ -282,7 +282,7 @@ wider auto-zero switches) in the lower figure was not separated.
 
 The ``integ1`` bench runs two integ1 copies from the real clockgen in
 checkpointed segments, puts x1 = +-0.25 V on them and measures the leak over
-20 cycles and the step in each phase. The ``clockgen`` bench drives CLK
+10 cycles and the step in each phase. The ``clockgen`` bench drives CLK
 through 50 Ohm with 1 ns edges. The ``drivers`` bench loads EXP and EXN with
 2.34 pF and each DAC1 plate with Cref1 and 20 fF, and ``dac2_timing`` runs
 the clock generator, comparator, bit register and plate multiplexer on a bit
@@ -383,8 +383,8 @@ slow_cold  0.61373   0.0111   17.0
 
 The ``offset`` bench runs the front end alone (bench sensor at dC = 0,
 excitation drivers, clock generator, bias, integ1, and DAC1 fed an
-alternating bit through the bit register) open loop for 34 clocks, and fits
-the x1 ramp a cycle at the end of p2 of clocks 8 to 32, apart from the
+alternating bit through the bit register) open loop for 24 clocks, and fits
+the x1 ramp a cycle at the end of p2 of clocks 8 to 22, apart from the
 alternating DAC1 step. The ramp is referred to the sensor through the
 corner's Cint1 and the excitation swing, both read in the run, as
 dC = ramp x Cint1 / Vexc, in % of the 39 fF full scale. The row takes the

@@ -664,6 +664,140 @@ one thread, two runs side by side) took 99.4 s of CPU with the extracted OTA
 and 86.6 s with the schematic OTA in its place, with 4264 and 4274 accepted
 points.
 
+3.2 First integrator's network
+------------------------------
+
+spice/integ1.sp holds the OTA, the CMFB, the offset DAC's plate drivers
+(ofsdac), the 2 pF output loads and the x1 wire loads, and instantiates the
+leaf integ1_sc. The leaf holds Cint1 as four 15.725 um units a side, Cref1
+as two 3.555 um units a side, the offset DAC's 32 units a side and the 28
+switch transistors (auto-zero, integrating with their half-size dummies,
+and reset). The unit sizes keep the single plates' values with the extra
+perimeter (1.494 pF and 39.05 fF). Every top plate is on the sense side and
+every Metal5 bottom plate on the driven side (Cref1's was on the sense node
+before).
+
+``layout/integ1_sc.py`` draws Cint1 as a 2 x 4 common-centroid array (A B B A
+over B A A B) inside a ring of sixteen dummy units, Cref1 as a 2 x 2
+common-centroid array on the centre line inside a ring of twelve, and the
+DAC as two 4 x 8 halves either side of Cref1, mirror images, each inside its
+own ring. Every dummy has both plates on vss. The switches stand in an NMOS
+and a PMOS row below Cint1, each beside its dummy, with the clocks on Metal3
+columns in the centre channel and the sense nodes on the outer columns and
+the top metals. ``signoff run signoff/integ1_sc.toml`` passes DRC, LVS (44
+devices, 28 transistors and 16 capacitor groups), the Cref1 match row
+(under 0.0002 % of full scale at every corner) and the planted fault (the
+DAC's sense plate drawn one row too tall, over the ring's dummies). The cell
+is 23073 um2 and its extraction holds 28 PSP instances, as the schematic.
+
+Cause: the kit's KLayout deck refuses the 1.14 um DAC unit of the schematic
+(MIM.f, 1.30 um2 of MIM at least), although the kit's PCell draws it.
+Fix: 1.145 um units (1.311 um2), 0.8 % more capacitance a unit.
+
+Cause: Magic extracts every finger as a PSP instance, so the four- and
+eight-finger auto-zero switches gave 48 instances against 28.
+Fix: single-finger auto-zero switches (16u and 32u), a PMOS row 32 um tall.
+
+Cause: the first drawing coupled x1n to snsp by 4.66 fF (the auto-zero
+switches' long source and drain straps) and put the snsp track beside
+cap_p (13.0 fF) and cbp_p beside x1n (14.2 fF). Each is an unswitched
+capacitor from the output side to the input side of one half, so x1 leaked
+by its share of Cint1 each cycle, and the ``integ1`` retention fell from
+0.9994 on the schematic to 0.9959 at typ.
+Fix: a Metal1 shield on the row supply along each auto-zero gate, vcm
+between the x1n and snsp columns, and the Metal2 tracks ordered snsp, vcm,
+cap_p, cbp_p, supply, x1n. The couplings fell to 0.23, 1.57 and 1.57 fF and
+the retention rose to 0.9994 at typ. The x1 nodes took about 27 fF more
+load to the supplies.
+
+Cause: the tie of the Cint1 ring to vss stopped 0.5 um short of the ring,
+so the ring floated on its own net. LVS drops dummies whose plates are
+shorted, so it did not see this.
+Fix: the tie reaches into the ring's Metal5.
+
+Cause: with the drawn network the offset DAC step rose above its 2.44 fF
+limit. Each unit is 2.149 fF at typ from the model (2.364 fF at slow), and
+the extraction adds the coupling of each unit's TopMetal1 contact to its
+own Metal5 plate and the coupling of the array's wiring. Three drawings of
+the top plates were measured with ``integ1_sc_caps`` and ``ofsdac``: a
+TopMetal1 sheet over each half with the bottom plates of a column joined on
+Metal5 (77.4 fF for 32 units against 68.8 fF, steps 2.25 to 2.80 fF at typ
+and 2.44 to 3.00 fF at slow), the same sheet without the Metal5 column
+strips (no measurable change), and each unit's own contact alone, unjoined
+(105 aF a unit to its own plate, 130 to 160 aF where a column strip lay
+below). The TopMetal1 rules (TM1.a and TM1.b, 1.64 um of width and space)
+do not let a strap pass between the units, and a TopMetal2 join needs
+1.9 um TopMetal1 pads (TV2.c). So the smallest legal contact alone gives
+about 0.18 fF a unit, and the step at slow is 2.54 fF or more for any
+drawing of these units. The first drawing is kept, and signoff/pending
+lists the row with its figures.
+Repair: the step can fall under 2.44 fF at slow while the range stays over
+1.5 full scale at fast only if the plates swing about 0.92 of the
+VCM-to-rail swing, which needs ratiometric references for the DAC's rails.
+
+The DAC's share of C_x was read before from a ramp on the sense nodes,
+which held only the units. On the drawn network that ramp holds every
+switch junction and all the wiring (192 fF at typ less Cref1), so the row
+takes the DAC's share from a ramp on its plates with the sense nodes held
+(``network.ofs_added_pct``, 3.25 % at typ): the units and their plates'
+coupling to the sense node, without the array's wiring to ground.
+
+The extraction moves the integrator's capacitors: Cref1 39.41 fF against
+39.05 fF (the wiring between DAC1 plate and sense node), Cint1 1518 fF
+against 1494 fF, and the whole sense node of the network 192 to 194 fF
+(Cref1, the DAC, the switches and the wiring), all at typ. The model and
+the noise bench take Cref1, Cint1 and C_x from these ramps at the corner.
+
+3.3 ota_fc
+----------
+
+``layout/ota_fc.py`` draws the second integrator's OTA in six rows from
+bottom to top: the NMOS bias devices, the NMOS cascodes and sinks with the
+tail in the middle, the input pair (dummy, XMip, XMin, XMin, XMip, dummy,
+in 10u/1u halves), the folding sources, the PMOS cascodes and the PMOS bias
+devices, every row mirrored about the centre line. ``signoff run
+signoff/ota_fc.toml`` passes DRC, LVS (27 devices and 16 nets after
+merging), the extracted gain row (81.2, 80.1, 81.5 and 80.4 dB at typ,
+slow, fast and slow_cold, against 81.2, 80.1, 81.5 and 80.4 dB on the
+schematic) and the planted fault (the sink XMkn's drain entered as lowp).
+The cell is 5595 um2, with 254 fF of wiring, and its extraction holds 38
+PSP instances against 19 in the schematic, since every finger of the
+folding sources and cascodes is one.
+
+Cause: on the extracted OTA2 the ``ota2_ac`` deck printed margins of 428 to
+444 deg, because the unwrapped phase of two loops started a turn higher and
+the deck took the margin as 180 deg plus the phase. The lowest margin would
+have been read from the open loop alone.
+Fix: every margin is wrapped into (-180, 180], as ``ota1_ac`` does. The
+extracted OTA2 gives 66.2 to 69.8 deg (64.6 to 68.7 on the schematic).
+
+The OTA2 input capacitance of the model comes from ``benches/ota2_cin.sp``
+on the same netlist, with both outputs at AC ground: 68.5 fF at typ on the
+schematic, against the 50 fF design value used before.
+
+3.4 Cost of the drawn cells
+---------------------------
+
+Segment 5 of a typ whole-circuit run at dcfs 0 (clocks 35 to 45), run again
+alone with ``ngspice -b`` three times side by side, took 81.5 CPU s with
+integ1_sc and ota_fc extracted, 81.0 s with only integ1_sc extracted, and
+78.6 s with both on their schematics (ota_rfc extracted in all three), so
+the network adds 3.1 % and ota_fc 0.6 % a segment. That whole run took
+30.7 CPU minutes and 1.8 for the model's block runs (density 0.50000,
+power 1.3223 mW). A 20-clock segment cost 167.1 CPU s against 169.9 s for
+the two 10-clock segments it spans, so longer segments gain little.
+
+To keep CI under its 90 minutes, three short benches were shortened with
+their figures kept. The offset bench counts clocks 8 to 22 instead of 8 to
+32 (24 clocks in three segments instead of 34 in four), which moved the
+offset from -0.0440 to -0.0441 % FS at dC = 0 and the +1 full-scale
+residual from 1.5519 to 1.5560 % FS at typ (same run, both fits), and it
+runs the offset DAC only where a code is trimmed. The ``integ1`` bench
+holds x1 for 10 cycles instead of 20, and the model's retention run for 4
+instead of 6. ``integ2_step`` reads a2 and the DAC2 step from 6 cycles
+instead of 10 (2.9 us instead of 4.5 us): 0.49936 and 0.1715 against
+0.49928 and 0.17147 at typ.
+
 4 Model and decimator
 =====================
 
@@ -688,19 +822,24 @@ as the table shows.
 =======================  ==================================================
 Parameter                Block run
 =======================  ==================================================
-Cref1, Cint1, Cs2,       ``benches/caps.sp``: a 1 V ramp across a copy of
-Cref2, Ci2               each cap_cmim at its drawn size, read from integ1
-                         and integ2
+Cref1, Cint1, Cx,        ``benches/integ1_sc_caps.sp`` on the drawn network:
+ofs step                 1 V ramps on the DAC1 plates, on x1 through the
+                         Cint1 switches, on each sense node and on the
+                         offset DAC's plates; Cx adds the sensor's rest
+                         capacitances, its 1 pF parasitic and the OTA1
+                         input (0.1 pF) to the network's sense node
+Cs2, Cref2, Ci2          ``benches/caps.sp``: a 1 V ramp across a copy of
+                         each cap_cmim at its drawn size, read from integ2
 A1, UGF1, vos1           ``benches/ota1_ac.sp`` on the extracted OTA1: gain
                          and UGF with the p2 load, and the input difference
                          held in the auto-zero configuration over the gain
-A2, UGF2                 ``benches/ota2_ac.sp``
-r1                       ``benches/integ1.sp`` in segments, x1 held for 6
+A2, UGF2                 ``benches/ota2_ac.sp`` on the extracted OTA2
+Cin2                     ``benches/ota2_cin.sp`` on the extracted OTA2
+r1                       ``benches/integ1.sp`` in segments, x1 held for 4
                          clocks
 q                        ``benches/noise.sp``: the noise of both phases
                          referred to charge
-Cx, Cin2, t, vos_comp    design values (sense node 2.48 pF, OTA2 input
-                         50 fF, 190 ns of p2, an ideal comparator)
+t, vos_comp              design values (190 ns of p2, an ideal comparator)
 =======================  ==================================================
 
 The comparator of the model has no offset, because the nominal runs carry
@@ -860,6 +999,15 @@ outputs through a 1 Gohm and 1 F low-pass, which sets the operating point and
 is out of every AC run (a pole at 0.16 nHz). On the same netlist and levels
 the deck then gave 75.50 dB and 68.54 deg, and with the old levels 75.54 dB
 and 68.53 deg (68.53 deg before the servo), so the servo moves no margin.
+
+Cause: with the drawn network in the deck, the p2 operating point found a
+second solution after gmin and source stepping failed, both outputs near
+0.25 to 0.4 V and cmc at -0.38 V: at typ with the feed-forward path held,
+and at fast with it driven. Those runs printed no figures.
+Fix: nodesets of vdd/2 on both outputs and both sense nodes and of 0.9 V on
+the cmc gate, near its settled 0.85 to 0.9 V. The held run at typ then sits
+at 1.631 V in p2 and gives 59.2 deg, the driven run at fast 68.98 deg, and
+the driven run at typ is unchanged (68.60 deg).
 
 5.3 Sensor-offset DAC
 ---------------------

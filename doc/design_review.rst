@@ -151,8 +151,8 @@ that covers it.
      - Offset moves to a short front-end bench and the model's agreement to
        the modulator bench, so CI makes 16 whole-circuit runs. Their CPU
        time and the CI time are recorded in the design notes, section 2.5.
-     - CI, and the ``offset`` bench (34 clocks of the front end, about 3 CPU
-       minutes a sample)
+     - CI, and the ``offset`` bench (24 clocks of the front end, about 2 to
+       3 CPU minutes a sample)
    * - L5
      - The DAC1 plates switch in 0.2 ns while EXP and EXN take 3 to 5 ns.
      - minor

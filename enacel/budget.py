@@ -109,7 +109,7 @@ def cmim_corner_density_error(dcfs=0.5):
     ideal = measure.ideal_density(dcfs)
     rows = []
     for corner in ("fast", "slow"):
-        cref1 = kit.cmim(kit.CREF1_UM, kit.CREF1_UM, corner)
+        cref1 = kit.cref1(corner)
         rows.append((corner, measure.ideal_density(dcfs, cref1) - ideal))
     return rows
 

@@ -9,7 +9,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from enacel import checkpoint, measure, model
+from enacel import checkpoint, kit, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=.*$", re.M | re.I)
@@ -18,11 +18,11 @@ INCLUDE = re.compile(r"^\.include\s+(?!/)\"?([^\"\s]+)\"?\s*$", re.M | re.I)
 # integ1 fixture held for 6 clocks, enough for a retention of 0.9997
 LEAK_PLAN = checkpoint.Plan(
     fixture="benches/integ1.sp",
-    ends=(4, 10),
+    ends=(4, 8),
     first_counted=3,
     first=checkpoint.PLANS["integ1"].first,
     later=checkpoint.PLANS["integ1"].later,
-    cycles=6,
+    cycles=4,
     power=False,
     dcfs=0.0)
 
@@ -53,19 +53,19 @@ def run_deck(folder, name, text, names):
 # ----------------------------------------------------------------------------
 # block runs
 # ----------------------------------------------------------------------------
-# capacitors of the loop as the levels draw them, and one unit of the offset
-# DAC, whose pair moves dC by one unit: (file, instance)
-DRAWN = {"cref1": ("spice/integ1.sp", "XCrp"),
-         "cint1": ("spice/integ1.sp", "XCip"),
-         "cs2":   ("spice/integ2.sp", "XCsa"),
+# capacitors of the second integrator as its level draws them: (file, instance)
+DRAWN = {"cs2":   ("spice/integ2.sp", "XCsa"),
          "cref2": ("spice/integ2.sp", "XCra"),
-         "ci2":   ("spice/integ2.sp", "XCia"),
-         "ofs_step": ("spice/ofsdac.sp", "XCp0")}
+         "ci2":   ("spice/integ2.sp", "XCia")}
 CMIM = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\b", re.M | re.I)
+
+# the first integrator's network, read on its drawn (or schematic) netlist
+NETWORK = ("cref1p_ff", "cref1n_ff", "cint1p_ff", "cint1n_ff", "csnsp_ff", "csnsn_ff",
+           "carrp_ff", "carrn_ff")
 
 
 def drawn_sizes():
-    """Width and length in um of each loop capacitor, read from its level."""
+    """Width and length in um of each capacitor of DRAWN, read from its level."""
     sizes = {}
     for name, (path, instance) in DRAWN.items():
         found = {match.group(1).lower(): (match.group(2), match.group(3))
@@ -77,8 +77,8 @@ def drawn_sizes():
 
 
 def capacitors(folder, header, netlist):
-    """Each loop capacitor at the corner, from a 1 V ramp across a copy of
-    its drawn cap_cmim."""
+    """Each capacitor of DRAWN at the corner, from a 1 V ramp across a copy
+    of its drawn cap_cmim."""
     text = deck_text(ROOT / "benches/caps.sp", header, netlist)
     cells = [f"X{name} t{name} 0 cap_cmim w={width}u l={length}u"
              for name, (width, length) in drawn_sizes().items()]
@@ -89,6 +89,22 @@ def capacitors(folder, header, netlist):
     names = tuple(f"{name}_ff" for name in DRAWN)
     found = run_deck(folder, "caps", text, names)
     return {name: found[f"{name}_ff"] * 1e-15 for name in DRAWN}
+
+
+def network(folder, header, netlist):
+    """Cref1 and Cint1 as the sense nodes see them, the sense-node
+    capacitance C_x and the offset DAC's step, from ramps on the first
+    integrator's network. C_x adds the sensor's rest capacitances and
+    parasitic and the OTA1 input to the network's own load, and takes the
+    more loaded side. A unit pair moves dC by one unit, so the step is the
+    mean array over its units."""
+    found = run_deck(folder, "integ1_sc_caps",
+                     deck_text(ROOT / "benches/integ1_sc_caps.sp", header, netlist), NETWORK)
+    rest = 2 * kit.CS_REST + kit.SENSE_PARASITIC + kit.OTA1_INPUT_CAP
+    return {"cref1": (found["cref1p_ff"] + found["cref1n_ff"]) / 2 * 1e-15,
+            "cint1": (found["cint1p_ff"] + found["cint1n_ff"]) / 2 * 1e-15,
+            "cx":    rest + max(found["csnsp_ff"], found["csnsn_ff"]) * 1e-15,
+            "ofs_step": (found["carrp_ff"] + found["carrn_ff"]) / 2 / kit.OFS_UNITS * 1e-15}
 
 
 def ota1(folder, header, netlist):
@@ -105,6 +121,13 @@ def ota2(folder, header, netlist):
     found = run_deck(folder, "ota2_ac", deck_text(ROOT / "benches/ota2_ac.sp", header, netlist),
                      ("gain_db", "ugf_mhz"))
     return {"a2_gain_db": found["gain_db"], "a2_ugf_hz": found["ugf_mhz"] * 1e6}
+
+
+def ota2_input(folder, header, netlist):
+    """Input capacitance of one OTA2 input, outputs held at AC ground."""
+    found = run_deck(folder, "ota2_cin", deck_text(ROOT / "benches/ota2_cin.sp", header, netlist),
+                     ("cin_ff",))
+    return {"cin2": found["cin_ff"] * 1e-15}
 
 
 def noise(folder, header, netlist, cint1, cx):
@@ -133,12 +156,12 @@ def characterise(folder, header, netlist, vdd):
     """Every model parameter at the corner of the header."""
     folder = Path(folder) / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
-    # design values that no block run gives: the p2 settling time, the OTA2
-    # input, an ideal comparator and the sense node less Cref1
-    params = {"vdd": vdd, "t_settle": model.T_SETTLE, "cin2": model.OTA2_INPUT_CAP,
-              "vos_comp": 0.0}
+    # design values that no block run gives: the p2 settling time and an
+    # ideal comparator
+    params = {"vdd": vdd, "t_settle": model.T_SETTLE, "vos_comp": 0.0}
     params.update(capacitors(folder, header, netlist))
-    params["cx"] = model.sense_node_cap(params["cref1"])
+    params.update(network(folder, header, netlist))
+    params.update(ota2_input(folder, header, netlist))
     params.update(ota1(folder, header, netlist))
     params.update(ota2(folder, header, netlist))
     params.update(noise(folder, header, netlist, params["cint1"], params["cx"]))

@@ -109,25 +109,25 @@ PLANS = {
         later=LATER,
         power=False,
         dcfs=0.5),
-    # open-loop front end, x1 read at the end of p2 of clocks 8 to 32; every
+    # open-loop front end, x1 read at the end of p2 of clocks 8 to 22; every
     # segment starts on an even clock to keep the alternating bit in step
     "offset": Plan(
         fixture="benches/frontend.sp",
-        ends=(4, 14, 24, 34),
+        ends=(4, 14, 24),
         first_counted=8,
         first=FROM_RESET,
         later=LATER,
-        cycles=24,
+        cycles=14,
         power=False,
         granule=2),
-    # two integ1 copies, charge step in the p2 of clock 2, x1 held for 20
+    # two integ1 copies, charge step in the p2 of clock 2, x1 held for 10
     "integ1": Plan(
         fixture="benches/integ1.sp",
-        ends=(4, 14, 24),
+        ends=(4, 14),
         first_counted=3,
         first={**FROM_RESET, "inj_start": "0", "tinj": "{2.5*tclk + 15n}"},
         later={**LATER, "inj_start": "1", "tinj": "1n"},
-        cycles=20,
+        cycles=10,
         power=False,
         dcfs=0.0),
     # the integ1 fixture with no charge step, for the settled CMFB levels
@@ -603,10 +603,13 @@ def offset_setting(environment):
 def trim(folder, header, netlist, vdd, imbalance, code):
     """The code to run and the offset DAC's mean step (F) at the corner. With
     no code given, 0 at no imbalance, else the code whose dC, read from the
-    DAC alone as a hub's trim would read it, cancels the imbalance best."""
+    DAC alone as a hub's trim would read it, cancels the imbalance best. At
+    no imbalance and no code the DAC is not run, and the step is None."""
     # imported here because offset_dac builds on this module
     from enacel import offset_dac
 
+    if imbalance == 0 and code is None:
+        return 0, None
     dac = offset_dac.transfer(folder, header, netlist, vdd)
     if code is None:
         code = 0 if imbalance == 0 else offset_dac.cancelling_code(dac, imbalance)
@@ -614,7 +617,10 @@ def trim(folder, header, netlist, vdd, imbalance, code):
 
 
 def trim_figures(figures, code, step):
-    """The code, the step and the offset left over, in steps."""
+    """The code, the step and the offset left over, in steps, or the code
+    alone when the DAC was not run."""
+    if step is None:
+        return {"ofs_code": code}
     residual = float(figures["offset_pct_fs"]) / 100 * kit.FULL_SCALE / step
     return {"ofs_code": code,
             "step_ff": f"{step * 1e15:.4f}",

@@ -21,13 +21,26 @@ def cmim(width_um, length_um, corner="typ"):
 # ----------------------------------------------------------------------------
 # drawn capacitors
 # ----------------------------------------------------------------------------
-CREF1_UM = 5.05
-CINT1_UM = 31.5
-CREF1 = cmim(CREF1_UM, CREF1_UM)
-CINT1 = cmim(CINT1_UM, CINT1_UM)
+# Cref1 and Cint1 are drawn as arrays of square units in common centroid
+CREF1_UM = 3.555
+CREF1_UNITS = 2
+CINT1_UM = 15.725
+CINT1_UNITS = 4
+
+
+def cref1(corner="typ"):
+    return CREF1_UNITS * cmim(CREF1_UM, CREF1_UM, corner)
+
+
+def cint1(corner="typ"):
+    return CINT1_UNITS * cmim(CINT1_UM, CINT1_UM, corner)
+
+
+CREF1 = cref1()
+CINT1 = cint1()
 
 # sensor-offset DAC, 32 units of the smallest cap_cmim on each sense node
-OFS_UNIT_UM = 1.14
+OFS_UNIT_UM = 1.145
 OFS_UNITS = 32
 OFS_ARRAY = OFS_UNITS * cmim(OFS_UNIT_UM, OFS_UNIT_UM)
 

@@ -86,11 +86,11 @@ def nominal(corner="typ"):
     """Design values at a corner, with the capacitors from their drawn sizes."""
     if corner not in CORNER_VDD:
         raise measure.MeasurementError(f"unknown corner {corner!r}")
-    cref1 = kit.cmim(kit.CREF1_UM, kit.CREF1_UM, corner)
+    cref1 = kit.cref1(corner)
     return {
         "vdd":        CORNER_VDD[corner],
         "cref1":      cref1,
-        "cint1":      kit.cmim(kit.CINT1_UM, kit.CINT1_UM, corner),
+        "cint1":      kit.cint1(corner),
         "cx":         sense_node_cap(cref1),
         "cs2":        kit.cmim(CS2_UM, CS2_UM, corner),
         "ci2":        kit.cmim(CI2_UM, CI2_UM, corner),

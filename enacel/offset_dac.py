@@ -1,11 +1,11 @@
 # ============================================================================
 # offset_dac.py: offset DAC transfer, step and sense-node load
 # ============================================================================
-"""Runs the ofsdac cell of the corner's netlist in benches/ofsdac.sp through
-every code and reads the differential charge that each p2 edge moves as
-dC = (Qp - Qn) / VDD. Prints the range, the steps, monotonicity and the
-capacitance that the array adds to a sense node, and writes the transfer to
-ofsdac_transfer.txt in the run folder."""
+"""Runs the ofsdac cell and the first integrator's network of the corner's
+netlist in benches/ofsdac.sp through every code and reads the differential
+charge that each p2 edge moves as dC = (Qp - Qn) / VDD. Prints the range,
+the steps, monotonicity, Cref1 and the network's sense-node load, and writes
+the transfer to ofsdac_transfer.txt in the run folder."""
 import os
 import re
 import resource
@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from enacel import characterise, checkpoint, kit, measure
+from enacel import checkpoint, kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "ofsdac.sp"
@@ -39,21 +39,24 @@ RISE_FROM = TCLK / 2 - 40e-9
 RISE_TO = TCLK - 10e-9
 FALL_TO = TCLK + CODE_MOVES - 10e-9
 
-# capacitor ramp, 1 V in 100 ns, read from 30 to 100 ns
+# capacitor ramps, 1 V in 100 ns: the sense nodes read from 30 to 100 ns,
+# the DAC1 plates from 170 to 240 ns
 RAMP_SLOPE = 1 / 100e-9
 RAMP_WINDOW = (30e-9, 100e-9)
+PLATE_WINDOW = (170e-9, 240e-9)
 
 
 @dataclass(frozen=True)
 class Transfer:
     """dC of each code on the p2 rise and on the p2 fall (sign turned), the
-    array on the more loaded sense node and Cref1, all in farads."""
+    mean Cref1 and the network's whole load on the more loaded sense node,
+    all in farads."""
 
     codes: np.ndarray
     dc: np.ndarray
     dc_fall: np.ndarray
-    array: float
     cref1: float
+    node: float
 
     @property
     def steps(self):
@@ -77,9 +80,6 @@ def code_of_clock(clock):
 
 
 def deck(header, netlist, largest_step=LADDER[0]):
-    width, length = characterise.drawn_sizes()["cref1"]
-    if width != length:
-        raise measure.MeasurementError(f"Cref1 is drawn {width} by {length} um, not square")
     stop = START + COUNT * TCLK + TCLK / 2
     lines = ["Enacel offset DAC transfer",
              f'.include "{header}"',
@@ -88,10 +88,9 @@ def deck(header, netlist, largest_step=LADDER[0]):
              f".param tclk = {TCLK:g}",
              f".param tstart = {START:g}",
              f".param tbit = {CODE_MOVES:g}",
-             f".param cref_side = {width}u",
              f".param cq = {CHARGE_CAP:g}",
              ".option method=gear",
-             ".save v(qp) v(qn) i(vsp) i(vsn) i(vcr)",
+             ".save v(qp) v(qn) i(vsp) i(vsn)",
              f".tran 0.1n {stop:.12g} 0 {largest_step}",
              ".control", "run", "write ofsdac.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -103,7 +102,7 @@ def read_transfer(path, vdd):
     if not np.all(np.isfinite(values)):
         raise measure.MeasurementError(f"{path} holds non-finite points")
     column = {name: number for number, name in enumerate(names)}
-    missing = {"v(qp)", "v(qn)", "i(vsp)", "i(vsn)", "i(vcr)"} - set(column)
+    missing = {"v(qp)", "v(qn)", "i(vsp)", "i(vsn)"} - set(column)
     if missing:
         raise measure.MeasurementError(f"{path} lacks {', '.join(sorted(missing))}")
     time = values[:, 0]
@@ -120,15 +119,16 @@ def read_transfer(path, vdd):
     rise = moved(begin + RISE_FROM, begin + RISE_TO)
     fall = -moved(begin + RISE_TO, begin + FALL_TO)
 
-    def ramp(current):
-        return -checkpoint.window_average(time, current, *RAMP_WINDOW) / RAMP_SLOPE
+    def ramp(current, window):
+        return checkpoint.window_average(time, current, *window) / RAMP_SLOPE
 
+    sides = [values[:, column[name]] for name in ("i(vsp)", "i(vsn)")]
+    node = [-ramp(current, RAMP_WINDOW) for current in sides]
+    cref1 = [ramp(current, PLATE_WINDOW) for current in sides]
     codes = np.array([code_of_clock(clock) for clock in clocks])
     order = np.argsort(codes)
     return Transfer(codes=codes[order], dc=rise[order], dc_fall=fall[order],
-                    array=max(ramp(values[:, column["i(vsp)"]]),
-                              ramp(values[:, column["i(vsn)"]])),
-                    cref1=ramp(values[:, column["i(vcr)"]]))
+                    cref1=float(np.mean(cref1)), node=max(node))
 
 
 def transfer(folder, header, netlist, vdd):
@@ -160,11 +160,6 @@ def cancelling_code(result, imbalance):
     return int(result.codes[int(np.argmin(residual))])
 
 
-def sense_node(cref1):
-    """C_x less the OTA input, so the added share errs high."""
-    return 2 * kit.CS_REST + kit.SENSE_PARASITIC + cref1
-
-
 def figures(result):
     steps = result.steps
     reach = min(result.at(31), -result.at(-32))
@@ -174,9 +169,8 @@ def figures(result):
             "step_mean_ff": f"{result.step * 1e15:.4f}",
             "monotonic": int(np.all(steps > 0)),
             "edge_mismatch_ff": f"{np.max(np.abs(result.dc - result.dc_fall)) * 1e15:.4f}",
-            "array_ff": f"{result.array * 1e15:.3f}",
             "cref1_ff": f"{result.cref1 * 1e15:.3f}",
-            "added_pct": f"{100 * result.array / sense_node(result.cref1):.3f}"}
+            "network_sense_ff": f"{result.node * 1e15:.3f}"}
 
 
 def write_table(path, result, corner):
@@ -220,7 +214,6 @@ def main():
     printed = figures(result)
     seconds = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
     printed["cpu_minutes"] = f"{seconds / 60:.3f}"
-    print("note: added_pct leaves the OTA input out of C_x, so it errs high")
     for name, value in printed.items():
         print(f"{name} = {value}")
     return 0

@@ -6,7 +6,9 @@ integrated noise of both phases into in-band capacitance noise. This is an
 estimate: ngspice has no periodic noise analysis, so each phase is taken as
 a stationary circuit whose whole noise is sampled once per cycle. A short
 transient of integ1 under its real CMFB comes first, and the deck holds the
-output common mode at its settled level in each phase."""
+output common mode at its settled level in each phase. Cint1 and the
+sense-node capacitance that refer the noise to charge come from ramps on
+the first integrator's network of the same netlist."""
 import os
 import re
 import sys
@@ -31,13 +33,13 @@ def deck(header, netlist, targets):
                       f"{targets[found.group(1)]:.6f}", text)
 
 
-def capacitance_noise(figures, vdd):
+def capacitance_noise(figures, vdd, cint1=kit.CINT1, cx=kit.SENSE_NODE_CAP):
     """Charge noise of each phase (C) and the in-band capacitance noise (F)."""
     # x1 noise at the end of p2 is held on Cint1 less the share that the
     # next auto-zero clears from the sense node, a factor 1 - beta
-    beta = kit.CINT1 / (kit.CINT1 + kit.SENSE_NODE_CAP)
-    charge_p1 = kit.SENSE_NODE_CAP * figures["vn_p1_uv"] * 1e-6
-    charge_p2 = kit.CINT1 * (1 - beta) * figures["vn_p2_uv"] * 1e-6
+    beta = cint1 / (cint1 + cx)
+    charge_p1 = cx * figures["vn_p1_uv"] * 1e-6
+    charge_p2 = cint1 * (1 - beta) * figures["vn_p2_uv"] * 1e-6
     total = (charge_p1 ** 2 + charge_p2 ** 2) ** 0.5
     return charge_p1, charge_p2, measure.inband_capacitance_noise(total, vdd, kit.OSR)
 
@@ -55,14 +57,18 @@ def main():
         targets = {"cm_target_p1": settled["cm_out_p1"], "cm_target_p2": settled["cm_out_p2"]}
         figures = characterise.run_deck(folder, "noise", deck(header, netlist, targets),
                                         FIGURES)
+        network = characterise.network(folder, header, netlist)
     except (OSError, measure.MeasurementError) as error:
         print(f"post_noise: {error}", file=sys.stderr)
         return 1
 
-    charge_p1, charge_p2, noise = capacitance_noise(figures, vdd)
+    charge_p1, charge_p2, noise = capacitance_noise(figures, vdd, network["cint1"],
+                                                    network["cx"])
     print("note: estimate from .noise of both phases, not a periodic noise analysis")
     print(f"vn_p1_uv = {figures['vn_p1_uv']:.6g}")
     print(f"vn_p2_uv = {figures['vn_p2_uv']:.6g}")
+    print(f"cint1_ff = {network['cint1'] * 1e15:.1f}")
+    print(f"cx_ff = {network['cx'] * 1e15:.1f}")
     print(f"qnoise_p1_ac = {charge_p1 * 1e18:.1f}")
     print(f"qnoise_p2_ac = {charge_p2 * 1e18:.1f}")
     print(f"cnoise_af = {noise * 1e18:.3f}")

@@ -1,5 +1,5 @@
 * ============================================================================
-* ofsdac.sp: sensor-offset DAC on the sense nodes
+* ofsdac.sp: sensor-offset DAC plate drivers
 * ============================================================================
 * The code c = -32 ofs5 + 16 ofs4 + 8 ofs3 + 4 ofs2 + 2 ofs1 + ofs0 (two's
 * complement, static while the converter runs) adds c units of dC to the
@@ -17,27 +17,11 @@
 *       and group e)
 * and each group's plates take ra or rb through one pass device for each bit
 * and side. A plate that does not swing sits at a constant level and moves
-* no charge. 32 units a side add about 68 fF to each sense node.
-.subckt ofsdac snsp snsn ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 p2 p2b vcm vdd vss
-
-* ----------------------------------------------------------------------------
-* units, cap_cmim at the kit's smallest size, top plates on the sense nodes
-* ----------------------------------------------------------------------------
-* 1.14 um square, 2.13 fF with perimeter: the step is one unit of dC, 1.94 to
-* 2.33 fF over the corners, under the 2.44 fF limit, and 31 units reach
-* 1.54 full scale at the smallest.
-XCp0  snsp pp0  cap_cmim w=1.14u l=1.14u m=1
-XCp1  snsp pp1  cap_cmim w=1.14u l=1.14u m=2
-XCp2  snsp pp2  cap_cmim w=1.14u l=1.14u m=4
-XCp3  snsp pp3  cap_cmim w=1.14u l=1.14u m=8
-XCp4  snsp pp4  cap_cmim w=1.14u l=1.14u m=16
-XCpe  snsp rbp  cap_cmim w=1.14u l=1.14u m=1
-XCn0  snsn pn0  cap_cmim w=1.14u l=1.14u m=1
-XCn1  snsn pn1  cap_cmim w=1.14u l=1.14u m=2
-XCn2  snsn pn2  cap_cmim w=1.14u l=1.14u m=4
-XCn3  snsn pn3  cap_cmim w=1.14u l=1.14u m=8
-XCn4  snsn pn4  cap_cmim w=1.14u l=1.14u m=16
-XCne  snsn rbn  cap_cmim w=1.14u l=1.14u m=1
+* no charge. The units, 32 a side of 1.145 um square (about 2.15 fF, the
+* smallest cap_cmim that meets the MIM area rule MIM.f), are drawn with the
+* first integrator's capacitors, and this cell drives their plates.
+.subckt ofsdac pp0 pp1 pp2 pp3 pp4 rbp pn0 pn1 pn2 pn3 pn4 rbn ofs0 ofs1 ofs2 ofs3 ofs4 ofs5
++ p2 p2b vcm vdd vss
 
 * ----------------------------------------------------------------------------
 * rails, one gate each, switching on p2 as the excitation does

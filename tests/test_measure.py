@@ -253,12 +253,16 @@ def test_hann_sndr_ignores_a_dc_offset():
 
 
 def test_hann_sndr_of_an_ideal_loop_with_a_mean():
-    # at this phase the record holds two more +1 than -1, and the mean taken
-    # out before the window read 82.8 dB
+    # with Cref1 and Cint1 as single plates of 5.05 and 31.5 um, this record
+    # holds two more +1 than -1, and the mean taken out before the window
+    # read 82.8 dB
     count, settle = 65536, 512
     n = np.arange(-settle, count)
     u = -0.35 * np.sin(2 * math.pi * 27 * n / count)
-    v, _, _ = budget.run_loop(u, *model.loop_coefficients(model.nominal("slow")))
+    params = model.nominal("slow")
+    params["cref1"] = kit.cmim(5.05, 5.05, "slow")
+    params["cint1"] = kit.cmim(31.5, 31.5, "slow")
+    v, _, _ = budget.run_loop(u, *model.loop_coefficients(params))
     stream = v[settle:]
     assert stream.sum() == 2
     assert measure.sndr_hann_db(stream, 2.5e6, 27, 5e3) == pytest.approx(98.0, abs=0.5)

@@ -115,18 +115,19 @@ packages into a virtual environment in build/venv and puts it first on
 PATH, because Debian's own Python refuses installs into the system.
 
 The main job, the modulator at typical at -0.5, 0 and +0.5 of full scale
-(every target that simulates draws the OTA1 core first):
+(every target that simulates draws the three drawn cells first):
 
     make sim
 
 The tests, pytest on the measurement code followed by the whole sign-off
-(the drawn OTA1 in signoff/ota_rfc.toml, then the modulator in
-signoff/enacel.toml):
+(the drawn cells alone in signoff/ota_rfc.toml, signoff/integ1_sc.toml and
+signoff/ota_fc.toml, then the modulator in signoff/enacel.toml):
 
     make test
 
-Other targets: `make layout` draws the OTA1 core into build/layout/
-(`--png` of layout/ota_rfc.py remakes doc/plots/ota_rfc_layout.png),
+Other targets: `make layout` draws the OTA1 core (ota_rfc), the first
+integrator's network (integ1_sc) and the OTA2 (ota_fc) into build/layout/
+(`--png PATH` of each script in layout/ remakes its picture in doc/plots/),
 `make budget` prints the error budget, `make gmid` rebuilds the gm/ID tables
 in doc/gmid/ and their plot, `make bench BENCH=ota1_ac CORNER=slow` runs one
 bench at one corner, and `make crossed` runs every block's short bench at
@@ -150,7 +151,7 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | rtl/ | sinc3 decimator; rtl/model/ the real-number model, one module a file |
 | tb/ | Icarus benches of the model and the decimator |
 | flow/ | OpenROAD flow configuration and STA script of the decimator |
-| layout/ | gdstk script of the drawn OTA1 core |
+| layout/ | gdstk scripts of the drawn cells: OTA1 core, first integrator's network, OTA2 |
 | benches/ | ngspice testbenches, fixtures of the segmented runs and the bench sensor |
 | enacel/ | Python: budget, gm/ID tables, measurement code, checkpointed runs, the OTA1 run with the feed-forward path driven and held, the model's block runs and benches, the decimator runner, plots |
 | signoff/ | sign-off configuration, the locked limits, pending items |
