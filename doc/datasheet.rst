@@ -415,16 +415,54 @@ the same at dcfs=0).
 6.7 Layout
 ----------
 
-The OTA1 core (ota_rfc) is drawn by ``layout/ota_rfc.py`` and judged by
-``signoff run signoff/ota_rfc.toml``: KLayout DRC with zero errors, LVS
-matching the schematic (36 devices and 22 nets after the split input and
-mirror devices are merged), capacitance-only extraction, and the open-loop
-gain of the extracted cell at every corner (75.7, 74.4, 75.9 and 77.2 dB at
-typ, slow, fast and slow_cold, against 66 dB). The quadruplet and the
-feed-forward pair share one row in common centroid with a dummy at each
-end, and the K mirrors another. The cell is 6105.5 um2.
-doc/plots/ota_rfc_layout.png shows it. Every bench of signoff/enacel.toml
-that holds ota_rfc simulates the extracted netlist.
+Three cells are drawn, each by a short gdstk script in layout/ with the
+kit's PCells, and each is judged alone by a configuration of its own:
+KLayout DRC with zero errors, LVS against its schematic, capacitance-only
+extraction, one row on the extracted cell at every corner, and a planted
+layout slip that LVS must catch. The table gives their figures from run F.
+
+=========  ========  =========  ===============  ==================================
+Cell       Area      Wiring     PSP instances,   Row on the extracted cell
+           (um2)     (fF)       extracted        (typ, slow, fast, slow_cold)
+                                (schematic)
+=========  ========  =========  ===============  ==================================
+ota_rfc    6105.5    460        83 (29)          gain 75.7, 74.4, 75.9, 77.2 dB
+                                                 (>= 66)
+integ1_sc  23073     674        28 (28)          Cref1 mismatch 0.0002 % FS or
+                                                 less (<= 0.1)
+ota_fc     5594.9    254        38 (19)          gain 81.2, 80.1, 81.5, 80.4 dB
+                                                 (>= 50)
+=========  ========  =========  ===============  ==================================
+
+In ota_rfc the quadruplet and the feed-forward pair share one row in common
+centroid with a dummy at each end, and the K mirrors another. integ1_sc, the
+first integrator's network, holds Cint1 as a 2 x 4 common-centroid array and
+Cref1 as a 2 x 2 one, each inside a ring of dummy units on vss, the offset
+DAC's units in two mirrored halves beside Cref1, and the 28 switches, each
+beside its half-size dummy, with every bottom plate on the driven side. ota_fc
+holds its input pair in common centroid (A B B A in halves) with a dummy at
+each end, and its folding sources, cascodes and sinks mirrored about the
+centre line. Magic extracts every finger as one PSP instance, so the
+auto-zero switches of integ1_sc are single-finger devices. The pictures are
+doc/plots/ota_rfc_layout.png, integ1_sc_layout.png and ota_fc_layout.png.
+
+Every bench that holds a drawn cell simulates its extraction, and the rest
+of the circuit is the schematic with the kit's junction areas and
+cparasitic wire loads (the sense-node wire loads went with the drawn
+network). The table lists the drawn cells that each bench holds.
+
+===============================================  ================================
+Bench                                            Extracted cells
+===============================================  ================================
+modulator, startup, powerdown, model_sndr        ota_rfc, integ1_sc, ota_fc
+ota1_ac, noise, integ1, offset, modes            ota_rfc, integ1_sc
+ofsdac, network                                  integ1_sc
+ota2_ac, integ2_step                             ota_fc
+clockgen, comparator, drivers, bias,             none
+dac2_timing
+===============================================  ================================
+
+NETWORK_TABLE
 
 6.8 Real-number model
 ---------------------

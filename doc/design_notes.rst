@@ -748,6 +748,19 @@ against 1494 fF, and the whole sense node of the network 192 to 194 fF
 (Cref1, the DAC, the switches and the wiring), all at typ. The model and
 the noise bench take Cref1, Cint1 and C_x from these ramps at the corner.
 
+Cause: the planted fault that entered the single Cint1 plate 3.15 um
+square in integ1.sp, caught by the model's SNDR row, no longer applied once
+Cint1 moved into the drawn network. The same slip in both the schematic
+and the layout script cannot be drawn: the script's wiring shorts the plate
+lines when the units shrink, so LVS fails first.
+Fix: the decimal slip (1.5725 um units in the schematic alone) is a fault of
+signoff/integ1_sc.toml, caught by LVS, and signoff/enacel.toml holds a new
+fault in the level that joins the network to its plate drivers: the plate
+lines of groups 3 and 4 on SNSP crossed, which read a ramp gain of 1.475
+for a write of +8 in the ``modes`` bench against 0.95 to 1.05 (a run of
+``signoff run signoff/enacel.toml --only faults``, stopped once that fault
+had run).
+
 3.3 ota_fc
 ----------
 
