@@ -12,11 +12,13 @@ bridge open loop at 2.5 MHz (OSR 250, 5 kHz band) and gives a 1-bit stream
 whose density is D = 0.5 + dC / (4 Cref1), ratiometric to the supply.
 
 The first integrator is a correlated-double-sampling C/V stage around a
-recycling folded-cascode OTA (ota_rfc), drawn and extracted, whose
+recycling folded-cascode OTA (ota_rfc), whose
 feed-forward pair drives the outputs through cascodes of its own and holds
 the loop margins with the zero it adds. Its integrating capacitor (1.5 pF)
 is switched on both plates, the input side opening first on p2e. The second integrator is a bottom-plate integrator
-around a plain folded cascode (ota_fc). A StrongARM comparator with an SR
+around a plain folded cascode (ota_fc). Three cells are drawn and
+extracted: ota_rfc, the first integrator's capacitors and switches
+(integ1_sc) and ota_fc. A StrongARM comparator with an SR
 latch decides at the end of p1, a bit register gives the previous bit to the
 first DAC, rail-to-rail drivers switch the excitation and the first DAC with
 matched 3 ns edges, and a plate multiplexer drives the second DAC.
@@ -81,7 +83,7 @@ Reference current IREF         10 uA
 Sensor                         four capacitors of 0.67 pF rest value,
                                1 pF to ground on each sense and excitation
                                node, full scale dC = +-39 fF
-Density                        D = 0.5 + dC / (4 Cref1), Cref1 = 39.06 fF
+Density                        D = 0.5 + dC / (4 Cref1), Cref1 = 39.05 fF
                                (typical kit terms), ratiometric to VDD
 Decimator supply and clock     1.2 V standard cells, 2.5 MHz
 =============================  ==========================================
@@ -92,42 +94,45 @@ Decimator supply and clock     1.2 V standard cells, 2.5 MHz
 The table gives every figure of the specification and of the project's own
 rows with its limit, its worst value over the corners, the corner of that
 value (for the decimator, the Liberty corner), its source and the run that
-made it. Extracted means the capacitance-only extraction of the drawn OTA1
-inside otherwise schematic benches. The noise figure is an estimate from
+made it. Extracted means the capacitance-only extraction of the drawn cells
+(ota_rfc, integ1_sc and ota_fc, as section 6.7 lists for each bench) inside
+otherwise schematic benches. The noise figure is an estimate from
 .noise and kT/C.
 
 =====================================  ==============  ========  =========  =========
 Figure                                 Limit           Worst     Corner     Source
 =====================================  ==============  ========  =========  =========
-OTA1 DC gain                           >= 66 dB        73.7 dB   slow       extracted
-OTA1 UGF, p2 load                      >= 25 MHz       29.8 MHz  slow       extracted
-OTA1 phase margin, every loop          >= 60 (65) deg  67.3 deg  slow       extracted
+OTA1 DC gain                           >= 66 dB        74.7 dB   slow       extracted
+OTA1 UGF, p2 load                      >= 25 MHz       28.7 MHz  slow       extracted
+OTA1 phase margin, every loop          >= 60 (65) deg  67.7 deg  slow       extracted
 OTA1 common-mode margin                >= 45 deg       88.8 deg  fast       extracted
-OTA1 margin bought by the FF path      >= 3 deg        7.8 deg   slow       extracted
-OTA1 p1 network pole                   >= 300 MHz      375 MHz   slow       extracted
-OTA1 supply current                    <= 243 uA       156.3 uA  slow       extracted
-OTA1 and noise CM levels, real CMFB    <= 5 mV         1.62 mV   fast       extracted
+OTA1 margin bought by the FF path      >= 3 deg        7.9 deg   slow       extracted
+OTA1 p1 network pole                   >= 300 MHz      397 MHz   slow       extracted
+OTA1 supply current                    <= 243 uA       155.9 uA  slow       extracted
+OTA1 and noise CM levels, real CMFB    <= 5 mV         2.78 mV   fast       extracted
 OTA1 FF path's share of p2 loop gain   >= 8 %          40.2 %    slow_cold  extracted
 OTA1 gain, drawn cell alone            >= 66 dB        74.4 dB   slow       extracted
-OTA2 phase margin                      >= 60 deg       64.6 deg  fast       schematic
-OTA2 common-mode margin                >= 45 deg       75.5 deg  fast       schematic
-Density error, three inputs            <= 0.03         0.0135    fast       extracted
-Density error at typ                   <= 0.03         0.0003    typ        extracted
-Supply power at typ                    <= 4.5 mW       1.319 mW  typ        extracted
-Start-up density error                 <= 0.03         0.0148    slow       extracted
-Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.436 %  typ        extracted
-Noise in band (estimate)               <= 10 aF        4.92 aF   slow       extracted
-Model agreement on density             <= 2 % FS       0.085 %   slow       model
-SNDR, 0.7 FS sine                      >= 64 (69) dB   73.2 dB   slow       model
-SNDR, noise off                        >= 85 dB        98.7 dB   slow       model
-Power-down current less IREF, typ      <= 1 uA         0.055 uA  typ        extracted
-Power-down current less IREF           <= 10 uA        0.071 uA  slow       extracted
+OTA2 phase margin                      >= 60 deg       66.2 deg  fast       extracted
+OTA2 common-mode margin                >= 45 deg       76.7 deg  fast       extracted
+OTA2 gain, drawn cell alone            >= 50 dB        80.1 dB   slow       extracted
+Cref1 mismatch, drawn network alone    <= 0.1 % FS     0.0002 %  typ        extracted
+Density error, three inputs            <= 0.03         0.0152    fast       extracted
+Density error at typ                   <= 0.03         0.0010    typ        extracted
+Supply power at typ                    <= 4.5 mW       1.324 mW  typ        extracted
+Start-up density error                 <= 0.03         0.0152    fast       extracted
+Offset, mean -+ 3 sigma, 20 samples    +-5 (+-1) % FS  -0.294 %  typ        extracted
+Noise in band (estimate)               <= 10 aF        5.18 aF   slow       extracted
+Model agreement on density             <= 2 % FS       0.200 %   typ        model
+SNDR, 0.7 FS sine                      >= 64 (69) dB   73.0 dB   slow       model
+SNDR, noise off                        >= 85 dB        96.2 dB   slow       model
+Power-down current less IREF, typ      <= 1 uA         0.059 uA  typ        extracted
+Power-down current less IREF           <= 10 uA        0.077 uA  slow       extracted
 Power-down EXP, EXN, BS; p1 and lat    <= 0.1 V        0 V       every      extracted
-Offset DAC range                       >= 1.5 FS       1.54 FS   fast       schematic
-Offset DAC steps                       0.1 to 2.44 fF  2.33 fF   slow       schematic
-Offset DAC share of C_x                <= 5 %          3.13 %    slow       schematic
-Residual after cancelling +1 FS        +-0.5 step      0.28      typ        extracted
-Mid-run OFS write, ramp gain           0.95 to 1.05    0.998     typ        extracted
+Offset DAC range                       >= 1.5 FS       1.77 FS   fast       extracted
+Offset DAC steps                       0.1 to 2.44 fF  3.00 fF   slow       extracted, not met
+Offset DAC share of C_x                <= 5 %          3.51 %    slow       extracted
+Residual after cancelling +1 FS        +-0.5 step      -0.47     fast       extracted
+Mid-run OFS write, ramp gain           0.95 to 1.05    0.988     typ        extracted
 Decimator bench failures               0               0         none       Icarus
 Decimator words compared               >= 100          232       none       Icarus
 Decimator unknown outputs after reset  0               0         none       Icarus
@@ -138,20 +143,22 @@ Decimator hold slack, slow and fast    >= 0 ns         0.176 ns  fast       Open
 
 Limits in parentheses are the specification's stretch rows, apart from the
 65 deg on the OTA1 margin, which is the project's own design target. Every
-figure of the table comes from run E, one run of the project's CI,
+figure of the table comes from run G, one run of the project's CI,
 ``.ci/run`` on a clean clone (empty HOME, CI=true, a copy of the locked
-limits beside it) of the commit that gave the modes their step ladder and
-solver. It ran ``make test``: pytest (184 passed), ``signoff run
-signoff/ota_rfc.toml`` (the drawn cell alone) and ``signoff run
-signoff/enacel.toml`` (spec 63 of 63, faults 4 of 4), both ending SIGNOFF PASS,
-in 92.1 minutes alone on 8 cores. Run D, the same on the commit before
-(82.7 minutes), gave every figure equal except four rows and two offset
-samples that it could not measure (design notes, section 5.1). The offset DAC rows are read on the DAC's
-schematic alone; the cancellation and mid-run rows on the front end with the
-extracted OTA1. The rows of the project's own that guard the
-design review's faults (retention, step overshoot, non-overlap, comparator,
-driver edges, DAC2 toggles, bias) are in section 6.4, each with its worst
-corner, from the same run.
+limits beside it) of the commit that drew the first integrator's network
+and ota_fc. It ran ``make test``: pytest, ``signoff run`` of each drawn
+cell alone (signoff/ota_rfc.toml, signoff/integ1_sc.toml and
+signoff/ota_fc.toml, each SIGNOFF PASS) and ``signoff run
+signoff/enacel.toml``, which ended SIGNOFF OPEN: every row is met but the
+largest offset DAC step, which signoff/pending lists (section 9). Run F,
+the same on the commit before, gave the same figures and failed only on a
+planted fault whose patch no longer applied (design notes, section 3.2).
+Run E, named in some paragraphs, is the same CI on the circuit before the
+network and ota_fc were drawn, which ended SIGNOFF PASS in 92.1 minutes.
+The rows of the project's own that guard the design review's faults
+(retention, step overshoot, non-overlap, comparator, driver edges, DAC2
+toggles, bias) are in section 6.4, each with its worst corner, from the
+same run.
 
 5 Blocks
 ========
@@ -182,12 +189,11 @@ The decimator is 851 generic cells after synthesis, placed at 49 % in a
 =================
 
 The figures below come from the schematic, with the kit's junction areas and
-cparasitic wire loads and the drawn OTA1 extracted, at the four corners of
+cparasitic wire loads and the three drawn cells extracted, at the four corners of
 the specification: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 105 C, wcs),
 fast (ff, 3.6 V, -40 C, bcs) and slow_cold (ss, 3.0 V, -40 C, wcs). Every
-figure of sections 6.1 to 6.6 comes from the CI run of section 4 unless a
-paragraph names another run. ota2_ac holds no drawn block, so its figures
-are schematic.
+figure of sections 6.1 to 6.7 comes from the CI run of section 4 (run G)
+unless a paragraph names another run.
 
 6.1 First-integrator OTA
 ------------------------
@@ -213,45 +219,46 @@ node.
 ==============================  ======  ======  ======  =========  ======
 Figure                          typ     slow    fast    slow_cold  Limit
 ==============================  ======  ======  ======  =========  ======
-DC gain (dB)                    75.5    73.7    75.8    77.1       >= 66
-UGF, p2 load (MHz)              35.9    29.8    43.1    35.5       >= 25
-Lowest margin (deg)             68.6    67.3    68.9    67.7       >= 60
-Open-loop margin (deg)          73.5    75.9    71.7    73.9
-p2 loop margin (deg)            70.2    67.3    71.8    69.0
-p1 loop margin (deg)            68.6    67.7    68.9    67.7
+DC gain (dB)                    76.7    74.7    76.8    77.9       >= 66
+UGF, p2 load (MHz)              34.4    28.7    41.2    34.1       >= 25
+Lowest margin (deg)             68.6    67.7    69.0    67.8       >= 60
+Open-loop margin (deg)          73.6    76.2    71.8    74.0
+p2 loop margin (deg)            70.7    67.7    72.2    69.7
+p1 loop margin (deg)            68.6    67.8    69.0    67.8
 CM margin (deg)                 88.9    89.0    88.8    89.0       >= 45
-p2 loop crossover (MHz)         16.1    13.5    18.7    16.5
-p1 loop crossover (MHz)         27.1    22.6    31.7    27.4
-p1 network pole (MHz)           710     375     1251    531        >= 300
-Path held: lowest margin (deg)  58.5    59.5    56.2    59.4
-Path held: UGF (MHz)            22.7    18.6    27.3    22.9
-Margin bought by the path       10.0    7.8     12.7    8.2        >= 3
-Path's share at p2 (%)          41.4    41.7    41.2    40.2       >= 8
-Path's share at p1 (%)          46.1    46.1    46.2    44.4
-Supply current (uA)             150.9   156.3   144.2   138.1      <= 243
+p2 loop crossover (MHz)         15.2    12.7    17.6    15.5
+p1 loop crossover (MHz)         26.8    22.3    31.4    27.2
+p1 network pole (MHz)           757     397     1351    562        >= 300
+Path held: lowest margin (deg)  59.2    59.7    56.8    59.6
+Path held: UGF (MHz)            21.9    17.9    26.3    21.9
+Margin bought by the path       9.4     7.9     12.2    8.1        >= 3
+Path's share at p2 (%)          41.0    41.3    40.8    40.2       >= 8
+Path's share at p1 (%)          46.0    46.0    46.1    44.5
+Supply current (uA)             150.2   155.9   143.5   137.3      <= 243
 ==============================  ======  ======  ======  =========  ======
 
 The limits of 3 deg bought, 8 % share, 300 MHz, 243 uA and the 65 deg design
 target on the lowest margin are rows of the project's own. The figures come
-from run E. With the path held the OTA would miss the
+from run G, with the drawn network in the loop. With the path held the OTA would miss the
 locked 60 deg at every corner, so the path is part of its stability. The
 first drawn OTA drew 243.1 uA at typ. Both runs hold the output common mode
 at the levels of a 24-clock transient of integ1 under its real CMFB, and
-the deck's levels lie within 0.35 mV (output) and 1.63 mV (cmc) of that
+the deck's levels lie within 0.33 mV (output) and 2.78 mV (cmc) of that
 transient's at every corner.
 
 6.2 Second-integrator OTA
 -------------------------
 
-The OTA2 figures are read in the integ2 network by the ``ota2_ac`` bench.
+The OTA2 figures are read on the drawn and extracted ota_fc in the integ2
+network by the ``ota2_ac`` bench.
 
 =====================  ======  ======  ======  =========  =======
 Figure                 typ     slow    fast    slow_cold  Limit
 =====================  ======  ======  ======  =========  =======
 DC gain (dB)           81.4    80.3    81.7    80.6
-UGF (MHz)              105.1   84.1    129.5   105.0
-Phase margin (deg)     66.4    68.7    64.6    68.4       >= 60
-CM margin (deg)        76.0    76.5    75.5    75.7       >= 45
+UGF (MHz)              103.2   82.3    127.5   103.5
+Phase margin (deg)     67.8    69.8    66.2    69.6       >= 60
+CM margin (deg)        77.2    77.6    76.7    76.9       >= 45
 =====================  ======  ======  ======  =========  =======
 
 6.3 Noise
@@ -260,21 +267,23 @@ CM margin (deg)        76.0    76.5    75.5    75.7       >= 45
 The in-band capacitance noise is an estimate. ngspice has no periodic noise
 analysis, so the ``noise`` bench runs ``.noise`` on integ1 held in p1 and in
 p2, integrates the noise at the sense nodes and at x1 from 100 kHz to 10 GHz,
-refers each to charge (C_x for p1, Cint1 (1 - beta) for p2), and takes
-1/OSR of the total per-cycle power.
+refers each to charge (C_x for p1, Cint1 (1 - beta) for p2, both read at
+the corner from ramps on the drawn network), and takes 1/OSR of the total
+per-cycle power.
 
 =====================  ======  ======  ======  =========  ======
 Figure                 typ     slow    fast    slow_cold  Limit
 =====================  ======  ======  ======  =========  ======
-Noise, estimate (aF)   3.92    4.92    3.16    3.78       <= 10
+Noise, estimate (aF)   4.02    5.18    3.15    3.97       <= 10
 =====================  ======  ======  ======  =========  ======
 
 The figures of this section and of section 6.4 come from the CI run of
-section 4. The noise, integ1 and DAC2-timing figures are read with the
-extracted OTA1 wherever the bench holds it, and every other block is its
-schematic. The noise bench holds the offset DAC's 32 units a side with OFS
-at 0 (3.09 to 4.81 aF without them, in the CI run before the modes). The
-first drawn OTA gave 4.21 to 6.63 aF. The share of each change (the OTA, the
+section 4. The noise and integ1 benches hold the extracted OTA1 and
+network, integ2_step the extracted OTA2, and the other benches of section
+6.4 are schematic. The noise bench holds the offset DAC's 32 units a side
+with OFS at 0. With the schematic network and the design value of C_x it
+gave 3.16 to 4.92 aF (run E); the extracted network raises C_x to 2.63 pF at
+typ. The first drawn OTA gave 4.21 to 6.63 aF. The share of each change (the OTA, the
 wider auto-zero switches) in the lower figure was not separated.
 
 6.4 First integrator, clocks and comparator
@@ -292,9 +301,9 @@ DAC2 plates from the plate multiplexer, and reads a2 from the step per cycle.
 =================================  ======  ======  ======  =========  ============
 Figure                             typ     slow    fast    slow_cold  Limit
 =================================  ======  ======  ======  =========  ============
-integ1 retention per cycle         0.9995  0.9994  0.9994  0.9995     >= 0.999
-integ1 step overshoot, p1 (%)      3.28    3.38    3.13    3.60       <= 10
-integ1 step overshoot, p2 (%)      3.85    4.79    3.46    4.16       <= 10
+integ1 retention per cycle         0.9994  0.9994  0.9993  0.9995     >= 0.999
+integ1 step overshoot, p1 (%)      3.28    3.46    3.13    3.55       <= 10
+integ1 step overshoot, p2 (%)      3.59    4.57    3.17    3.75       <= 10
 p1 fall to p2e rise (ns)           3.69    4.78    2.86    4.44       >= 1
 gap p1 to p2 (ns)                  3.66    4.68    2.86    4.40       2 to 10
 gap p2 to p1 (ns)                  3.67    4.69    2.88    4.41       2 to 10
@@ -307,12 +316,15 @@ ota_rfc bias current (uA)          20.03   20.03   20.04   20.03      19 to 21
 ota_fc bias current (uA)           10.02   10.02   10.02   10.01      9.5 to 10.5
 bias mirror Vds - Vdsat (V)        0.128   0.116   0.129   0.194      >= 0.1
 bias cascode Vds - Vdsat (V)       0.232   0.168   0.272   0.126      >= 0.1
-integ2 gain a2                     0.4993  0.4991  0.4994  0.4991     0.49 to 0.51
+integ2 gain a2                     0.4994  0.4992  0.4995  0.4992     0.49 to 0.51
 =================================  ======  ======  ======  =========  ============
 
-With the feed-forward path the integ1 step overshoots by 3.1 to 4.8 % in both
+With the feed-forward path the integ1 step overshoots by 3.1 to 4.6 % in both
 phases (7.5 % at slow in p1 with the earlier pair), and the retention is
-0.9994 to 0.9995 (0.9996 to 0.9997 before), from the lower OTA gain. The DAC2
+0.9993 to 0.9995 (0.9996 to 0.9997 before the feed-forward OTA, from its
+lower gain). The first drawing of the network gave 0.9959 at typ, from
+couplings between the output and input sides of each half, which the
+drawing now screens (design notes, section 3.2). The DAC2
 row counts the plate changes around each non-overlap gap over a bit pattern
 with changes and repeats, against two for the drive of the first circuit.
 
@@ -326,8 +338,9 @@ clocks (KLU, with a 10 ns largest step on the first rung), and prints the
 triangular weighted and plain densities, the density error (the larger of
 the two errors) and the supply power over the 200 counted clocks. The
 capacitor ratio sets the ideal density D = 0.5 + dC / (4 Cref1), with
-Cref1 = 39.06 fF from the kit's typical cap_cmim terms, so the ideal is
-0.3752, 0.5000 and 0.6248 at -0.5, 0 and +0.5 of full scale. The same bench
+Cref1 = 39.05 fF from the kit's typical cap_cmim terms (two 3.555 um
+units), so the ideal is 0.37517, 0.5 and 0.62483 at -0.5, 0 and +0.5 of
+full scale. The same bench
 runs the block benches for the model's parameters and the model on the same
 input and clocks, and prints the model's weighted density and its agreement
 with the transistors in % of full scale. The figures come from the CI run
@@ -337,18 +350,18 @@ of section 4, which ran alone on 8 cores.
 Corner     dcfs   Weighted  Error   Power    Model     Agreement  CPU
                                     (mW)               (% FS)     (min)
 =========  =====  ========  ======  =======  ========  =========  =====
-typ        -0.5   0.37545   0.0003  1.319    0.37545   0.002      29.1
-typ        0      0.50000   0.0000  1.317    0.50000   0.000      27.6
-typ        +0.5   0.62465   0.0002  1.319    0.62475   0.041      28.0
-slow       -0.5   0.38653   0.0113  1.189    0.38653   0.002      27.7
-slow       0      0.50000   0.0000  1.187    0.50000   0.000      25.7
-slow       +0.5   0.61347   0.0113  1.189    0.61366   0.085      26.6
-fast       -0.5   0.36168   0.0135  1.454    0.36168   0.001      30.9
-fast       0      0.50000   0.0000  1.452    0.50000   0.000      34.6
-fast       +0.5   0.63822   0.0134  1.455    0.63822   0.001      34.5
-slow_cold  -0.5   0.38644   0.0112  1.123    0.38634   0.045      33.8
-slow_cold  0      0.50000   0.0000  1.122    0.50000   0.000      34.7
-slow_cold  +0.5   0.61356   0.0112  1.123    0.61356   0.002      32.8
+typ        -0.5   0.37614   0.0010  1.324    0.37653   0.160      27.7
+typ        0      0.50000   0.0000  1.322    0.50000   0.000      28.2
+typ        +0.5   0.62396   0.0009  1.324    0.62347   0.200      28.8
+slow       -0.5   0.38713   0.0120  1.192    0.38743   0.131      26.7
+slow       0      0.50000   0.0000  1.191    0.50000   0.000      26.5
+slow       +0.5   0.61297   0.0119  1.192    0.61267   0.132      26.9
+fast       -0.5   0.36287   0.0152  1.460    0.36327   0.145      34.0
+fast       0      0.50000   0.0000  1.458    0.50000   0.000      30.5
+fast       +0.5   0.63713   0.0152  1.459    0.63683   0.109      29.7
+slow_cold  -0.5   0.38703   0.0148  1.127    0.38723   0.088      28.6
+slow_cold  0      0.50000   0.0000  1.126    0.50000   0.000      29.0
+slow_cold  +0.5   0.61297   0.0148  1.127    0.61277   0.088      28.0
 =========  =====  ========  ======  =======  ========  =========  =====
 
 The density error limit is 0.03 at every corner, the power limit 4.5 mW at
@@ -356,12 +369,15 @@ typ and the agreement limit 2 % of full scale. The offsets at slow, fast and
 slow_cold are the cap_cmim corner term of Cref1 against the fixed bench
 sensor (0.011 at slow and 0.014 at fast in the plan's budget), which the
 model follows because it measures the capacitors at the corner. The CPU
-column is the transistor run alone, from run D (run E took 29.7 to 36.3). The power fell from 1.636 mW with the
+column is the transistor run alone. The drawn network's Cref1 (39.41 fF at
+typ against 39.05 fF) moves the densities at +-0.5 by about 0.0007 from
+the typical ideal, which takes the schematic Cref1 (0.37545 and 0.62465
+with the schematic network, run E). The power fell from 1.636 mW with the
 first drawn OTA, mostly by the 92 uA that the feed-forward OTA saves, and
-rose by 3 uW with the modes. doc/plots/density_typ.png shows the densities
-at typ against dC, with the model over -0.9 to +0.9 of full scale, from
-``make plots`` on the circuit before the modes (its densities then were
-0.37535, 0.50000 and 0.62465).
+rose by 3 uW with the modes and 5 uW with the drawn network.
+doc/plots/density_typ.png shows the densities at typ against dC, with the
+model over -0.9 to +0.9 of full scale, from ``make plots`` on the circuit
+before the modes (its densities then were 0.37535, 0.50000 and 0.62465).
 
 The ``startup`` bench ramps the supply and IREF from zero over 10 clocks,
 from an operating point solved at VDD = 0 with PD low, releases reset at 11.75 clocks
@@ -372,10 +388,10 @@ it gave the errors below, against the limit of 0.03.
 Corner     Weighted  Error    CPU
                               (min)
 =========  ========  =======  ======
-typ        0.62471   0.0048   15.7
-slow       0.61333   0.0148   14.2
-fast       0.63843   0.0136   18.1
-slow_cold  0.61373   0.0111   17.0
+typ        0.62353   0.0052   13.7
+slow       0.61255   0.0148   12.5
+fast       0.63725   0.0152   15.9
+slow_cold  0.61294   0.0148   15.6
 =========  ========  =======  ======
 
 6.6 Offset
@@ -395,17 +411,19 @@ instances for that reason).
 =====================================  ==========  ============
 Figure, 20 samples at typ              Value       Limit
 =====================================  ==========  ============
-Offset, mean (% FS)                    -0.073
-Offset, sigma (% FS)                   0.121
-Offset, mean - 3 sigma (% FS)          -0.436      >= -5 (-1)
-Offset, mean + 3 sigma (% FS)          +0.289      <= +5 (+1)
+Offset, mean (% FS)                    -0.002
+Offset, sigma (% FS)                   0.098
+Offset, mean - 3 sigma (% FS)          -0.294      >= -5 (-1)
+Offset, mean + 3 sigma (% FS)          +0.291      <= +5 (+1)
 =====================================  ==========  ============
 
 The figures come from the CI run of section 4; the limits in parentheses
-are the stretch row. The spread is three times that of the first drawn OTA
-(sigma 0.036 % FS). The four times wider auto-zero switches are the likely
-cause, because switch charge-injection mismatch is the largest term of the
-offset budget, but the split between them and the new OTA was not measured.
+are the stretch row. With the schematic network the spread was 0.121 % FS
+(run E), and with the first drawn OTA 0.036 % FS. The four times wider
+auto-zero switches are the likely cause of the rise from the first OTA,
+because switch charge-injection mismatch is the largest term of the offset
+budget, but the split between them, the new OTA and the drawn network was
+not measured.
 The referral was checked once with a known input, on the circuit before the
 review's repairs: a dC of +2 % of full scale read +1.93 % and dC = 0 read
 -0.05 %, so the known step came out as 1.98 % (``signoff sim
@@ -419,7 +437,7 @@ Three cells are drawn, each by a short gdstk script in layout/ with the
 kit's PCells, and each is judged alone by a configuration of its own:
 KLayout DRC with zero errors, LVS against its schematic, capacitance-only
 extraction, one row on the extracted cell at every corner, and a planted
-layout slip that LVS must catch. The table gives their figures from run F.
+layout slip that LVS must catch. The table gives their figures from run G.
 
 =========  ========  =========  ===============  ==================================
 Cell       Area      Wiring     PSP instances,   Row on the extracted cell
@@ -462,15 +480,44 @@ clockgen, comparator, drivers, bias,             none
 dac2_timing
 ===============================================  ================================
 
-NETWORK_TABLE
+The ``network`` bench runs 1 V ramps on the drawn and extracted network
+alone, one node at a time with the others held: the DAC1 plates with the
+sense nodes held (Cref1 and the plate's own load), each sense node (the
+network's whole load on it), the offset DAC's plates (its units as the
+sense node sees them) and x1 through the closed Cint1 switches (Cint1 and
+the load on x1). The table gives its figures from run G, in fF, with the n
+side where it differs.
+
+==============================  =======  =======  =======  =========
+Figure (fF)                     typ      slow     fast     slow_cold
+==============================  =======  =======  =======  =========
+Cref1 (p and n)                 39.41    43.22    35.61    43.20
+Cref1 bottom plate, dacp/dacn   12.66    12.66    12.66    12.66
+                                /12.70   /12.70   /12.70   /12.70
+Sense node, snsp/snsn           191.9    204.2    179.9    203.3
+                                /194.1   /206.4   /182.2   /205.6
+Offset DAC, 32 units a side     77.4     83.7     71.1     83.7
+Cint1, p/n                      1518.2   1679.2   1367.1   1676.4
+                                /1518.6  /1679.6  /1367.6  /1676.8
+x1 load, x1n/x1p                166.3    169.0    165.4    167.4
+                                /168.0   /171.1   /166.8   /169.1
+==============================  =======  =======  =======  =========
+
+The sense node holds Cref1, the DAC, the switches' junctions and the
+wiring, and the x1 load the Cint1 bottom plates, the switches and the
+wiring. The model and the noise bench take C_x as this load of the more
+loaded side plus the sensor's two rest capacitances (0.67 pF each), its
+1 pF parasitic and 0.1 pF for the OTA1 input: 2.634 pF at typ.
 
 6.8 Real-number model
 ---------------------
 
 The model (rtl/model/, one module a block) runs the loop once a clock in
 Icarus on parameters that block benches measure at the same corner on the
-same netlist: the loop capacitors from their drawn sizes, the gain and UGF
-of both OTAs (OTA1 extracted), the offset that the auto-zero leaves, the
+same netlist: Cref1, Cint1, the sense-node capacitance and the offset DAC's
+step from ramps on the drawn network, the integ2 capacitors from their
+drawn sizes, the gain and UGF of both extracted OTAs and the OTA2 input
+capacitance, the offset that the auto-zero leaves, the
 integ1 retention and the per-cycle charge noise of both phases (design
 notes, section 4.1). The ``modulator`` bench runs these block benches, the
 transistor modulator and the model on the same input and clocks, and prints
@@ -483,20 +530,21 @@ record, bins 0 and 1 left out of the noise.
 ============================================  ========  ========  =====
 Figure                                        Value     Limit     Run
 ============================================  ========  ========  =====
-Agreement, worst of 12 runs (% FS, slow)      0.085     <= 2      E
-SNDR at slow, 0.7 FS (dB)                     73.2      >= 64     E
-SNDR at slow, noise off (dB)                  98.7      >= 85     E
-In-band noise of the model's input (aF)       5.04                E
+Agreement, worst of 12 runs (% FS, typ)       0.200     <= 2      G
+SNDR at slow, 0.7 FS (dB)                     73.0      >= 64     G
+SNDR at slow, noise off (dB)                  96.2      >= 85     G
+In-band noise of the model's input (aF)       5.18                G
 Peak SNDR at slow (dB)                        75.5                H
 Dynamic range at slow (dB)                    75.6                H
 ============================================  ========  ========  =====
 
-Run E is the CI run of section 4, and run H is ``make model_sweep`` on the
+Run G is the CI run of section 4, and run H is ``make model_sweep`` on the
 circuit before the modes, whose table of SNDR against amplitude and overload
-case is doc/model_sweep.rst; it was not rerun with the modes. The model takes
-the offset DAC's code and its step, read at the corner from a ramp of the
-drawn unit (2.33 fF at slow), and adds code x step to dC; the density and
-SNDR runs hold the code at 0. The SNDR rose from 70.6 dB with the first drawn OTA,
+case is doc/model_sweep.rst; it was not rerun since. The model takes
+the offset DAC's code and its step, the mean unit of the drawn array as the
+sense node sees it (2.62 fF at slow), and adds code x step to dC; the
+density and SNDR runs hold the code at 0. With the schematic network (run
+E) the SNDR read 73.2 dB and 98.7 dB with noise off. The SNDR rose from 70.6 dB with the first drawn OTA,
 with the lower noise of the feed-forward OTA; the window alone moves it by
 0.05 dB on this record.
 The model has no OTA output limit, so its overload case shows the loop's
@@ -541,16 +589,16 @@ running. PD also holds reset, so both integrators, both CMFB loops and the
 bit register are cleared, and EXP, EXN and BS are held low. IREF returns to
 VSS through the reference branch and rests at 0.44 to 0.56 V, and VCM is not
 held. The table gives the supply current in power-down, less IREF, from the
-``powerdown`` bench in run E, which runs the whole circuit from reset, raises PD at
+``powerdown`` bench in run G, which runs the whole circuit from reset, raises PD at
 6.25 clocks and averages the current over clocks 12 to 16 of the transient.
 
 ==========  ================  ===========  ==============
 Corner      Current (uA)      IREF (V)     Limit (uA)
 ==========  ================  ===========  ==============
-typ         0.055             0.497        1
-slow        0.071             0.556        10
-fast        0.043             0.443        10
-slow_cold   0.046             0.538        10
+typ         0.059             0.497        1
+slow        0.077             0.556        10
+fast        0.047             0.443        10
+slow_cold   0.050             0.538        10
 ==========  ================  ===========  ==============
 
 After PD falls, RST_N must be held low for two clocks or more while the bias
@@ -567,45 +615,53 @@ keeps PD low through its supply ramp.
 ---------------------
 
 OFS[5:0] adds code x step to the sensor's dC, with the code in two's
-complement (-32 to 31). Each sense node holds 32 units of the kit's smallest
-cap_cmim (1.14 um square). A unit on SNSP swings between VCM and VDD and its
-twin on SNSN between VCM and VSS at the p2 edges, so one pair moves dC by one
-unit and any VCM error cancels between the sides. Binary groups of 1 to 16
-units and one sign unit take one of two rails through one pass device for
-each bit, side and rail, and four rail gates switch on p2. The table gives
-the DAC's transfer from the ``ofsdac`` bench in run E, which counts the DAC alone
-through its 64 codes on ideal phases and reads the charge of every p2 edge
-into sense nodes held at VCM.
+complement (-32 to 31). Each sense node holds 32 units of 1.145 um square,
+the smallest cap_cmim that the kit's MIM area rule allows, drawn with the
+first integrator's network. A unit on SNSP swings between VCM and VDD and
+its twin on SNSN between VCM and VSS at the p2 edges, so one pair moves dC
+by one unit and any VCM error cancels between the sides. Binary groups of
+1 to 16 units and one sign unit take one of two rails through one pass
+device for each bit, side and rail, and four rail gates switch on p2. The
+table gives the DAC's transfer from the ``ofsdac`` bench in run G, which
+counts the plate drivers and the extracted network through the 64 codes on
+ideal phases and reads the charge of every p2 edge into sense nodes held at
+VCM, and the DAC's share of C_x from the ``network`` bench.
 
 ==========  ===========  ==============  ==========  =============  ==========
-Corner      Step (fF)    Steps min/max   Range (FS)  Array (fF)     Added C_x
+Corner      Mean step    Steps min/max   Range (FS)  Array (fF)     Added C_x
+            (fF)         (fF)
 ==========  ===========  ==============  ==========  =============  ==========
-typ         2.132        2.132/2.132     1.69        68.2           2.87 %
-slow        2.327        2.327/2.328     1.85        74.5           3.13 %
-fast        1.936        1.936/1.936     1.54        62.0           2.61 %
-slow_cold   2.326        2.326/2.326     1.85        74.4           3.12 %
+typ         2.419        2.248/2.803     1.92        77.4           3.25 %
+slow        2.616        2.445/3.000     2.08        83.7           3.51 %
+fast        2.221        2.051/2.606     1.77        71.1           2.99 %
+slow_cold   2.615        2.444/2.999     2.08        83.7           3.51 %
 ==========  ===========  ==============  ==========  =============  ==========
 
 The limits are a range of 1.5 full scale or more, every step above zero and
-2.44 fF or less, and 5 % or less added to C_x (taken without the OTA input,
-so the figure errs high). The ``offset`` bench of run E cancels an imbalance of +1 full
-scale with the code that a trim at the corner finds, and leaves the residual
-given below, against half a step.
+2.44 fF or less, and 5 % or less added to C_x (taken without the OTA input).
+The largest step is not met at any corner, and the smallest at slow only
+just: each unit is 2.15 fF at typ from the kit's model, and its own
+TopMetal1 contact and the array's wiring add about 0.27 fF a unit to its
+plate, unevenly between the groups. Section 9 and the design notes
+(section 3.2) give the analysis and the repair. The transfer is monotonic
+at every corner. The ``offset`` bench of run G cancels an imbalance of +1
+full scale with the code that a trim at the corner finds, and leaves the
+residual given below, against half a step.
 
 ==========  ======  =================
 Corner      Code    Residual (steps)
 ==========  ======  =================
-typ         -18     0.283
-slow        -17     -0.250
-fast        -20     0.130
-slow_cold   -17     -0.241
+typ         -16     0.114
+slow        -15     -0.104
+fast        -18     -0.467
+slow_cold   -15     -0.095
 ==========  ======  =================
 
 OFS must be static while the converter runs, and should be written while
 RST_N is low or PD is high. To the loop a write in mid-run is a step of dC
 from the next p2 on: the ``modes`` bench writes +8 at a rising CLK edge and
-x1's ramp changes by 37.60 mV a cycle against 37.69 mV expected, with a
-one-off error of 1.06 step (5.0 mV) in that cycle, because the unused SNSN
+x1's ramp changes by 42.24 mV a cycle against 42.74 mV expected (run G),
+with a one-off error of 1.09 step in that cycle, because the unused SNSN
 plates move as p2e opens. A write a quarter clock after the edge left 0.02
 step (a run outside CI, before the clock gate's inverter was lengthened).
 The decimated words settle on the third word after a write, as after any
@@ -615,11 +671,13 @@ the code at the four corners.
 8 Plots
 =======
 
-Each plot below is made by a committed generator (``make plots``). The
-loop-gain and offset DAC plots were made on the final code. The density and
-spectrum plots were made on the circuit before the modes and not remade,
-because their four whole-circuit and model runs did not fit beside CI; the
-densities they show differ from run E's by 0.0001 at most.
+Each plot below is made by a committed generator (``make plots`` for the
+first four, the layout scripts' ``--png`` for the pictures). The loop-gain
+and offset DAC plots were made on the final code, with the drawn cells
+extracted. The density and spectrum plots were made on the circuit before
+the modes and not remade, because their four whole-circuit and model runs
+did not fit beside CI; the densities they show differ from run G's by
+0.0012 at most.
 
 ==================================  =========================================
 Plot                                Content and generator
@@ -630,19 +688,28 @@ doc/plots/density_typ.png           density against dC at typ, transistors
                                     and model (``enacel.plot_model density``)
 doc/plots/model_spectrum_slow.png   model output spectrum at slow, 0.7 FS
                                     (``enacel.plot_model spectrum``)
-doc/plots/ota_rfc_layout.png        the drawn OTA1 core (``layout/ota_rfc.py``)
-doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
 doc/plots/ofs_dac_transfer.png      offset DAC transfer at the four corners
                                     (``enacel.plot_dac``)
+doc/plots/ota_rfc_layout.png        the drawn OTA1 core (``layout/ota_rfc.py``)
+doc/plots/integ1_sc_layout.png      the drawn first-integrator network
+                                    (``layout/integ1_sc.py``)
+doc/plots/ota_fc_layout.png         the drawn OTA2 (``layout/ota_fc.py``)
+doc/plots/gmid.png                  gm/ID tables of sg13_hv (``enacel.gmid``)
 ==================================  =========================================
 
 9 Not met
 =========
 
-signoff/pending, which CI prints, lists what is not met. Three items stand
-there. A 225-clock whole-circuit run takes 29.7 to 36.3 CPU minutes in run E
-against the aim of 10, so CI runs far over its 30-minute aim, and run E
-took 92.1 minutes against the 90-minute ceiling (82.7 in run D).
+signoff/pending, which CI prints, lists what is not met, and three items
+stand there. The largest offset DAC step is 2.61 to 3.00 fF over the
+corners in run G against 2.44 fF. The kit's smallest legal unit is already
+2.36 fF at slow, and its own TopMetal1 contact adds 0.14 to 0.18 fF to its
+plate in any drawing, so three drawings of the top plates all missed
+(design notes, section 3.2). The repair is a smaller plate swing, about
+0.92 of the VCM-to-rail swing, from ratiometric references, which changes
+the DAC's circuit. A 225-clock whole-circuit run takes 26.5 to 34.0 CPU
+minutes in run G against the aim of 10, so CI runs far over its 30-minute
+aim, although run G took 73.3 minutes, under the 90-minute ceiling.
 The bias mirror headroom falls to 0.042 and 0.052 V at two crossed corners
 outside the locked ones, measured before the power-down switches were added
-(design notes, sections 2.8 to 2.10 and 5.4).
+(design notes, sections 2.8 to 2.10, 3.4 and 5.4).

@@ -811,6 +811,23 @@ instead of 6. ``integ2_step`` reads a2 and the DAC2 step from 6 cycles
 instead of 10 (2.9 us instead of 4.5 us): 0.49936 and 0.1715 against
 0.49928 and 0.17147 at typ.
 
+A whole ``.ci/run`` on a clean clone with the three cells drawn (run F,
+alone on 8 cores, empty HOME, CI=true) took 71.7 minutes (4302 s, the spec
+group of signoff/enacel.toml 4114 s) against 92.1 minutes for run E, the
+last one before. Run F failed only on the planted fault of section 3.2
+whose patch no longer applied; run G, on the commit that replaced it, is
+the CI run of the datasheet. In run F the 12 modulator runs took 24.8 to
+31.4 CPU minutes (29.7 to 36.3 in run E), the start-up runs 12.8 to 16.9
+(17.0 to 21.5), the offset samples 1.6 to 1.7 each (about 3 to 5), and
+the benches' wall times added up to 534 minutes against 697. The whole-circuit
+runs fell although each segment costs 3.7 % more with the two new cells;
+their segments stopped about as often as in run E (0 to 14 reruns a run),
+so the rest of that fall is the machine's spread between runs, which
+section 5.4 put at a tenth, and was not analysed further. Run G, the same
+circuit, took 73.3 minutes (4400 s, spec 4137 s, faults 197 s) with the
+modulator runs at 26.5 to 34.0 CPU minutes and the start-up runs at 12.5
+to 15.9, and every figure of its values.csv equals run F's.
+
 4 Model and decimator
 =====================
 

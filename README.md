@@ -38,44 +38,53 @@ The top cell `enacel` (spice/enacel.sp) has the following ports.
 | BS | output | bitstream, VDD levels, 1 means the DAC subtracts |
 
 After PD falls, RST_N must stay low for two clocks or more. OFS[5:0] adds
-its code times one step (1.94 to 2.33 fF over the corners) to the sensor's
-dC and should be written in reset or power-down (datasheet, section 7).
+its code times one step (2.22 to 2.62 fF on average over the corners) to
+the sensor's dC and should be written in reset or power-down (datasheet,
+section 7).
 
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`) on a clean
 clone, at the four corners of the specification (typ, slow, fast,
-slow_cold); it ended SIGNOFF PASS for both configurations in 92.1 minutes
-on 8 cores. The OTA1 core is drawn: every bench that holds it simulates its
-capacitance-only extraction, and the rest of the circuit is the schematic
-with the kit's junction areas and cparasitic wire loads. The datasheet,
-doc/datasheet.rst, names the run behind every figure. Rows not met, not yet
-measured or not yet built are listed in signoff/pending, which CI prints.
+slow_cold), in 73.3 minutes on 8 cores. The three drawn cells passed
+their own configurations (SIGNOFF PASS) and signoff/enacel.toml ended
+SIGNOFF OPEN: every row is met except the largest offset DAC step, which
+signoff/pending lists. Three cells are drawn: the OTA1 core (ota_rfc), the
+first integrator's capacitors and switches (integ1_sc) and the OTA2
+(ota_fc). Every bench that holds one simulates its capacitance-only
+extraction, and the rest of the circuit is the schematic with the kit's
+junction areas and cparasitic wire loads; the Netlist column names the
+drawn cells that a bench holds. The datasheet, doc/datasheet.rst, names the
+run behind every figure. Rows not met, not yet measured or not yet built
+are listed in signoff/pending, which CI prints.
 
 | Figure | Bench | Netlist | Result | Limit |
 |---|---|---|---|---|
-| OTA1 DC gain | ota1_ac | extracted OTA1 | 73.7 to 77.1 dB | 66 dB or more |
-| OTA1 UGF with the p2 load | ota1_ac | extracted OTA1 | 29.8 to 43.1 MHz | 25 MHz or more |
-| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | extracted OTA1 | 67.3 to 68.9 deg | 60 deg or more (own target 65) |
-| OTA1 margin bought by the feed-forward path, same netlist held | ota1_ac | extracted OTA1 | 7.8 to 12.7 deg | 3 deg or more (own row) |
-| OTA1 feed-forward path's share of the p2 loop gain | ota1_ac | extracted OTA1 | 40.2 to 41.7 % | 8 % or more (own row) |
-| OTA1 supply current | ota1_ac | extracted OTA1 | 138.1 to 156.3 uA | 243 uA or less (own row) |
-| OTA1 common-mode margin | ota1_ac | extracted OTA1 | 88.8 to 89.0 deg | 45 deg or more |
-| OTA1 open-loop gain, drawn cell alone | ota_rfc_gain | extracted | 74.4 to 77.2 dB | 66 dB or more |
-| OTA2 phase margin | ota2_ac | schematic | 64.6 to 68.7 deg | 60 deg or more |
-| OTA2 common-mode margin | ota2_ac | schematic | 75.5 to 76.5 deg | 45 deg or more |
-| Channel offset, mean and 3 sigma of 20 samples at typ | offset | extracted OTA1 | -0.436 to +0.289 % FS | +-5 % (stretch +-1 %) |
-| Density error at -0.5, 0 and +0.5 of full scale, typ, from power-down | modulator | extracted OTA1 | 0 to 0.0003 | 0.03 or less |
-| Density error, slow, fast and slow_cold, from power-down | modulator | extracted OTA1 | 0 to 0.0135 | 0.03 or less |
-| Supply power at typ | modulator | extracted OTA1 | 1.317 to 1.319 mW | 4.5 mW or less |
-| Start-up density error, four corners | startup | extracted OTA1 | 0.0048 to 0.0148 | 0.03 or less |
-| In-band noise, estimate, with the offset DAC | noise | extracted OTA1 | 3.16 to 4.92 aF | 10 aF or less |
-| Model agreement on density, every corner | modulator | model and extracted OTA1 | 0 to 0.085 % FS | 2 % FS or less |
-| SNDR, 0.7 full-scale sine, slow | model_sndr | model | 73.2 dB | 64 dB or more (stretch 69) |
-| Power-down current less IREF | powerdown | extracted OTA1 | 0.043 to 0.071 uA (0.055 at typ) | 1 uA at typ, 10 uA every corner (own rows) |
-| Offset DAC range and steps | ofsdac | schematic | 1.54 to 1.85 FS; 1.94 to 2.33 fF, monotonic | 1.5 FS or more; 2.44 fF or less (own rows) |
-| Offset DAC share of the sense-node capacitance | ofsdac | schematic | 2.61 to 3.13 % | 5 % or less (own row) |
-| Residual after cancelling a +1 full-scale imbalance | offset | extracted OTA1 | -0.25 to +0.28 step | +-0.5 step (own row) |
+| OTA1 DC gain | ota1_ac | extracted OTA1 and network | 74.7 to 77.9 dB | 66 dB or more |
+| OTA1 UGF with the p2 load | ota1_ac | extracted OTA1 and network | 28.7 to 41.2 MHz | 25 MHz or more |
+| OTA1 phase margin, lowest of open loop, p2, p1 and gap | ota1_ac | extracted OTA1 and network | 67.7 to 69.0 deg | 60 deg or more (own target 65) |
+| OTA1 margin bought by the feed-forward path, same netlist held | ota1_ac | extracted OTA1 and network | 7.9 to 12.2 deg | 3 deg or more (own row) |
+| OTA1 feed-forward path's share of the p2 loop gain | ota1_ac | extracted OTA1 and network | 40.2 to 41.3 % | 8 % or more (own row) |
+| OTA1 supply current | ota1_ac | extracted OTA1 and network | 137.3 to 155.9 uA | 243 uA or less (own row) |
+| OTA1 common-mode margin | ota1_ac | extracted OTA1 and network | 88.8 to 89.0 deg | 45 deg or more |
+| OTA1 open-loop gain, drawn cell alone | ota_rfc_gain | extracted OTA1 | 74.4 to 77.2 dB | 66 dB or more |
+| OTA2 phase margin | ota2_ac | extracted OTA2 | 66.2 to 69.8 deg | 60 deg or more |
+| OTA2 common-mode margin | ota2_ac | extracted OTA2 | 76.7 to 77.6 deg | 45 deg or more |
+| OTA2 open-loop gain, drawn cell alone | ota_fc_gain | extracted OTA2 | 80.1 to 81.5 dB | 50 dB or more (own row) |
+| Cref1 mismatch, drawn network alone | integ1_sc_caps | extracted network | 0.0002 % FS or less | 0.1 % FS or less (own row) |
+| Channel offset, mean and 3 sigma of 20 samples at typ | offset | extracted OTA1 and network | -0.294 to +0.291 % FS | +-5 % (stretch +-1 %) |
+| Density error at -0.5, 0 and +0.5 of full scale, typ, from power-down | modulator | all three extracted | 0 to 0.0010 | 0.03 or less |
+| Density error, slow, fast and slow_cold, from power-down | modulator | all three extracted | 0 to 0.0152 | 0.03 or less |
+| Supply power at typ | modulator | all three extracted | 1.322 to 1.324 mW | 4.5 mW or less |
+| Start-up density error, four corners | startup | all three extracted | 0.0052 to 0.0152 | 0.03 or less |
+| In-band noise, estimate, with the offset DAC | noise | extracted OTA1 and network | 3.15 to 5.18 aF | 10 aF or less |
+| Model agreement on density, every corner | modulator | model and all three extracted | 0 to 0.200 % FS | 2 % FS or less |
+| SNDR, 0.7 full-scale sine, slow | model_sndr | model | 73.0 dB | 64 dB or more (stretch 69) |
+| Power-down current less IREF | powerdown | all three extracted | 0.047 to 0.077 uA (0.059 at typ) | 1 uA at typ, 10 uA every corner (own rows) |
+| Offset DAC range, monotonic | ofsdac | extracted network | 1.77 to 2.08 FS, monotonic | 1.5 FS or more (own rows) |
+| Offset DAC steps, **not met** | ofsdac | extracted network | 2.05 to 3.00 fF | 0.1 to 2.44 fF (own rows) |
+| Offset DAC share of the sense-node capacitance | network | extracted network | 2.99 to 3.51 % | 5 % or less (own row) |
+| Residual after cancelling a +1 full-scale imbalance | offset | extracted OTA1 and network | -0.47 to +0.11 step | +-0.5 step (own row) |
 | Decimator words compared, failures | decimator_bench | Icarus, model | 232, 0 | 100 or more, 0 |
 | Decimator unknown outputs after reset | decimator_reset | Icarus | 0 | 0 |
 | Decimator routing violations, setup and hold slack at slow and fast | decimator_flow | OpenROAD, OpenSTA | 0; 316.5 and 318.6 ns; 0.416 and 0.176 ns | 0; 0 ns or more |
@@ -84,23 +93,24 @@ The first integrator's OTA is a recycling folded cascode whose feed-forward
 pair drives the outputs through cascodes of its own. Its long mirrors put
 the mirror pole near the loop crossovers, and the path's zero holds the
 margin: with the path's gates held at the input common mode on the same
-extracted netlist, the lowest margin is 56.2 to 59.5 deg. The auto-zero
-switches are sized so that the p1 loop's network pole lies at 375 MHz or
+extracted netlist, the lowest margin is 56.8 to 59.7 deg. The auto-zero
+switches are sized so that the p1 loop's network pole lies at 397 MHz or
 more. Every density run starts in power-down. At typ the weighted densities
-are 0.37545, 0.50000 and 0.62465
-against the capacitor-ratio ideals of 0.37520, 0.5 and 0.62480, and the
-real-number model, run by the same bench on parameters from block runs at
-the corner, reads 0.37545, 0.50000 and 0.62475. The errors at the other
-corners are mostly the cap_cmim corner term of Cref1 against the fixed
-bench sensor, as the plan predicts. The datasheet, section 4, gives every
-figure with its worst corner, its source and its run.
+are 0.37614, 0.50000 and 0.62396 against the capacitor-ratio ideals of
+0.37517, 0.5 and 0.62483 (the drawn network's Cref1 is 0.9 % above the
+schematic's), and the real-number model, run by the same bench on
+parameters from block runs at the corner on the same extracted netlist,
+reads 0.37653, 0.50000 and 0.62347. The errors at the other corners are
+mostly the cap_cmim corner term of Cref1 against the fixed bench sensor, as
+the plan predicts. The datasheet, section 4, gives every figure with its
+worst corner, its source and its run.
 
 Every whole-circuit run completes its clocks as checkpointed segments
 (`enacel/checkpoint.py`), because ngspice stops unsegmented runs at random
 switching events on a NaN from the kit's PSP devices. One 225-clock run
-costs 26 to 35 CPU minutes on an otherwise idle machine, so a whole
-`.ci/run` takes well over an hour on 8 cores (Enacel design notes, sections
-2.5 to 2.10 and 5.4).
+costs 25 to 34 CPU minutes on an otherwise idle machine, so a whole
+`.ci/run` takes over an hour on 8 cores (Enacel design notes, sections
+2.5 to 2.10, 3.4 and 5.4).
 
 ## Use
 
