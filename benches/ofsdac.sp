@@ -21,16 +21,13 @@ Vdd    vdd   0     {vdd}
 Vcm    vcm   0     {vdd/2}
 
 * ----------------------------------------------------------------------------
-* sense nodes, then the DAC1 plates, ramped by 1 V in 100 ns before the count
+* sense nodes at VCM, DAC1 plates low
 * ----------------------------------------------------------------------------
-* The sense-node ramp reads every capacitance of the network on each sense
-* node, and the plate ramp Cref1 alone, with the sense nodes held.
-Vramp  ramp  vcm   pwl(0 0 10n 0 110n 1 120n 1 140n 0)
-Vsp    snsp  ramp  0
-Vsn    snsn  ramp  0
-Vdac   dac   0     pwl(0 0 150n 0 250n 1 260n 1 280n 0)
-Vdp    dacp  dac   0
-Vdn    dacn  dac   0
+* Cref1 and the network's loads are read by the network bench.
+Vsp    snsp  vcm   0
+Vsn    snsn  vcm   0
+Vdp    dacp  0     0
+Vdn    dacn  0     0
 
 * ----------------------------------------------------------------------------
 * charge into each sense node, integrated on cq

@@ -761,6 +761,18 @@ for a write of +8 in the ``modes`` bench against 0.95 to 1.05 (a run of
 ``signoff run signoff/enacel.toml --only faults``, stopped once that fault
 had run).
 
+Cause: a review of the change found the offset DAC bench still ramping the
+sense nodes and the DAC1 plates before its count, for a Cref1 and a
+sense-node load that the ``network`` bench reads on the same extraction,
+and the two OTA layout scripts repeating the same 60 lines that wire the
+rows, join the tracks to the side columns, pin the ports and write the GDS.
+Fix: the DAC bench holds the sense nodes at VCM and the plates low from the
+start and prints the transfer figures alone; its transfer moved by 8e-5 fF
+at most against run G at every corner (steps, range and monotonicity
+within 0.0001 fF). The OTA scripts call one ``finish`` in layout/kit.py,
+and all three GDS files keep the same geometry and labels layer by layer
+(XOR of the flattened cells empty).
+
 3.3 ota_fc
 ----------
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=.*$", re.M | re.I)
 INCLUDE = re.compile(r"^\.include\s+(?!/)\"?([^\"\s]+)\"?\s*$", re.M | re.I)
 
-# integ1 fixture held for 6 clocks, enough for a retention of 0.9997
+# integ1 fixture held for 4 clocks, enough for a retention near 0.9994
 LEAK_PLAN = checkpoint.Plan(
     fixture="benches/integ1.sp",
     ends=(4, 8),

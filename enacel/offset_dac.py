@@ -1,11 +1,11 @@
 # ============================================================================
-# offset_dac.py: offset DAC transfer, step and sense-node load
+# offset_dac.py: offset DAC transfer and step
 # ============================================================================
 """Runs the ofsdac cell and the first integrator's network of the corner's
 netlist in benches/ofsdac.sp through every code and reads the differential
 charge that each p2 edge moves as dC = (Qp - Qn) / VDD. Prints the range,
-the steps, monotonicity, Cref1 and the network's sense-node load, and writes
-the transfer to ofsdac_transfer.txt in the run folder."""
+the steps and monotonicity, and writes the transfer to ofsdac_transfer.txt
+in the run folder."""
 import os
 import re
 import resource
@@ -39,24 +39,16 @@ RISE_FROM = TCLK / 2 - 40e-9
 RISE_TO = TCLK - 10e-9
 FALL_TO = TCLK + CODE_MOVES - 10e-9
 
-# capacitor ramps, 1 V in 100 ns: the sense nodes read from 30 to 100 ns,
-# the DAC1 plates from 170 to 240 ns
-RAMP_SLOPE = 1 / 100e-9
-RAMP_WINDOW = (30e-9, 100e-9)
-PLATE_WINDOW = (170e-9, 240e-9)
 
 
 @dataclass(frozen=True)
 class Transfer:
-    """dC of each code on the p2 rise and on the p2 fall (sign turned), the
-    mean Cref1 and the network's whole load on the more loaded sense node,
-    all in farads."""
+    """dC of each code on the p2 rise and on the p2 fall (sign turned), in
+    farads."""
 
     codes: np.ndarray
     dc: np.ndarray
     dc_fall: np.ndarray
-    cref1: float
-    node: float
 
     @property
     def steps(self):
@@ -90,7 +82,7 @@ def deck(header, netlist, largest_step=LADDER[0]):
              f".param tbit = {CODE_MOVES:g}",
              f".param cq = {CHARGE_CAP:g}",
              ".option method=gear",
-             ".save v(qp) v(qn) i(vsp) i(vsn)",
+             ".save v(qp) v(qn)",
              f".tran 0.1n {stop:.12g} 0 {largest_step}",
              ".control", "run", "write ofsdac.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -102,7 +94,7 @@ def read_transfer(path, vdd):
     if not np.all(np.isfinite(values)):
         raise measure.MeasurementError(f"{path} holds non-finite points")
     column = {name: number for number, name in enumerate(names)}
-    missing = {"v(qp)", "v(qn)", "i(vsp)", "i(vsn)"} - set(column)
+    missing = {"v(qp)", "v(qn)"} - set(column)
     if missing:
         raise measure.MeasurementError(f"{path} lacks {', '.join(sorted(missing))}")
     time = values[:, 0]
@@ -119,16 +111,9 @@ def read_transfer(path, vdd):
     rise = moved(begin + RISE_FROM, begin + RISE_TO)
     fall = -moved(begin + RISE_TO, begin + FALL_TO)
 
-    def ramp(current, window):
-        return checkpoint.window_average(time, current, *window) / RAMP_SLOPE
-
-    sides = [values[:, column[name]] for name in ("i(vsp)", "i(vsn)")]
-    node = [-ramp(current, RAMP_WINDOW) for current in sides]
-    cref1 = [ramp(current, PLATE_WINDOW) for current in sides]
     codes = np.array([code_of_clock(clock) for clock in clocks])
     order = np.argsort(codes)
-    return Transfer(codes=codes[order], dc=rise[order], dc_fall=fall[order],
-                    cref1=float(np.mean(cref1)), node=max(node))
+    return Transfer(codes=codes[order], dc=rise[order], dc_fall=fall[order])
 
 
 def transfer(folder, header, netlist, vdd):
@@ -168,9 +153,7 @@ def figures(result):
             "step_max_ff": f"{steps.max() * 1e15:.4f}",
             "step_mean_ff": f"{result.step * 1e15:.4f}",
             "monotonic": int(np.all(steps > 0)),
-            "edge_mismatch_ff": f"{np.max(np.abs(result.dc - result.dc_fall)) * 1e15:.4f}",
-            "cref1_ff": f"{result.cref1 * 1e15:.3f}",
-            "network_sense_ff": f"{result.node * 1e15:.3f}"}
+            "edge_mismatch_ff": f"{np.max(np.abs(result.dc - result.dc_fall)) * 1e15:.4f}"}
 
 
 def write_table(path, result, corner):

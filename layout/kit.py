@@ -277,6 +277,58 @@ SHADES = [(NWELL, "#d8d8a0", 0.35), (ACTIV, "#40a040", 0.6), (GATPOLY, "#d03030"
           (METAL1, "#3050c0", 0.45), (METAL2, "#b050c0", 0.35), (METAL3, "#30b0b0", 0.5)]
 
 
+def finish(top, name, n_rows, p_rows, left, right, ports):
+    """Wires the rows of an OTA cell, taps them, joins their tracks to the
+    Metal3 side columns (left and right, inner to outer), pins the ports,
+    draws the well and thick oxide over it, and writes build/layout/NAME.gds."""
+    for row in n_rows + p_rows:
+        row.wire(top)
+
+    # taps and implant
+    for row in n_rows:
+        row_taps(top, row, "vss", substrate=True)
+    for row in p_rows:
+        row_taps(top, row, "vdd", substrate=False)
+        tallest = max(d.height for d in row.devices)
+        # One pSD box over the row closes the 0.24 um gaps between the PCells' own.
+        box(top, PSD, row.x0 - 0.18, row.y - 0.4, row.x1 + 0.18, row.y + tallest + 0.4)
+
+    # tracks and columns
+    rows = n_rows + p_rows
+    core = snap(max(max(-r.x0, r.x1) for r in rows) + TAP_GAP + TAP_WIDTH + 1.0)
+    columns = {net: -core - COLUMN_AT * k for k, net in enumerate(left)}
+    columns.update({net: core + COLUMN_AT * k for k, net in enumerate(right)})
+    heights = {}
+    for row in rows:
+        for net, y in row.all_tracks():
+            x0, x1 = row.x0 - TAP_GAP - TAP_WIDTH, row.x1 + TAP_GAP + TAP_WIDTH
+            if net in columns:
+                x = columns[net]
+                x0, x1 = min(x0, x - 0.2), max(x1, x + 0.2)
+                via2(top, x, y)
+                heights.setdefault(net, []).append(y)
+            box(top, METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+    for net, ys in heights.items():
+        x = columns[net]
+        low, high = min(ys) - 0.25, max(ys) + 0.25
+        box(top, METAL3, x - COLUMN / 2, low, x + COLUMN / 2, high)
+        if net in ports:
+            box(top, METAL3PIN, x - COLUMN / 2, low, x + COLUMN / 2, high)
+            top.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)),
+                                layer=METAL3PIN[0], texttype=METAL3PIN[1]))
+
+    # well and thick oxide
+    box(top, NWELL, -core + 0.2, p_rows[0].bottom() - 1.0, core - 0.2, p_rows[-1].top() + 1.0)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    box(top, THICKOX, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(OUT / f"{name}.gds"))
+    return top
+
+
 def picture(top, path, shades=SHADES, size=(7, 5.5), labels=True):
     import matplotlib
     matplotlib.use("Agg")

@@ -6,9 +6,8 @@ import sys
 
 import gdstk
 
-from kit import (COLUMN, COLUMN_AT, METAL2, METAL3, METAL3PIN, NWELL, OUT, PSD, TAP_GAP,
-                 TAP_WIDTH, THICKOX, TRACK, WELL_GAP, Row, box, device_name, pcells, picture,
-                 plain, row_taps, snap, stacked, transistors, via2)
+from kit import (OUT, WELL_GAP, Row, device_name, finish, pcells, picture, plain, stacked,
+                 transistors)
 
 PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbcm", "ib", "vdd", "vss"]
 
@@ -118,52 +117,7 @@ def build():
 
     n_rows = [bias_n, sinks, inputs]
     p_rows = [sources, cascode_p, bias_p]
-    for row in n_rows + p_rows:
-        row.wire(top)
-
-    # taps and implant
-    for row in n_rows:
-        row_taps(top, row, "vss", substrate=True)
-    for row in p_rows:
-        row_taps(top, row, "vdd", substrate=False)
-        tallest = max(d.height for d in row.devices)
-        # One pSD box over the row closes the 0.24 um gaps between the PCells' own.
-        box(top, PSD, row.x0 - 0.18, row.y - 0.4, row.x1 + 0.18, row.y + tallest + 0.4)
-
-    # tracks and columns
-    rows = n_rows + p_rows
-    core = snap(max(max(-r.x0, r.x1) for r in rows) + TAP_GAP + TAP_WIDTH + 1.0)
-    columns = {net: -core - COLUMN_AT * k for k, net in enumerate(LEFT)}
-    columns.update({net: core + COLUMN_AT * k for k, net in enumerate(RIGHT)})
-    heights = {}
-    for row in rows:
-        for net, y in row.all_tracks():
-            left, right = row.x0 - TAP_GAP - TAP_WIDTH, row.x1 + TAP_GAP + TAP_WIDTH
-            if net in columns:
-                x = columns[net]
-                left, right = min(left, x - 0.2), max(right, x + 0.2)
-                via2(top, x, y)
-                heights.setdefault(net, []).append(y)
-            box(top, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
-
-    for net, ys in heights.items():
-        x = columns[net]
-        low, high = min(ys) - 0.25, max(ys) + 0.25
-        box(top, METAL3, x - COLUMN / 2, low, x + COLUMN / 2, high)
-        if net in PORTS:
-            box(top, METAL3PIN, x - COLUMN / 2, low, x + COLUMN / 2, high)
-            top.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)),
-                                layer=METAL3PIN[0], texttype=METAL3PIN[1]))
-
-    # well and thick oxide
-    box(top, NWELL, -core + 0.2, sources.bottom() - 1.0, core - 0.2, bias_p.top() + 1.0)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    box(top, THICKOX, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-
-    library = gdstk.Library("ota_fc", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(OUT / "ota_fc.gds"))
-    return top
+    return finish(top, "ota_fc", n_rows, p_rows, LEFT, RIGHT, PORTS)
 
 
 def main():

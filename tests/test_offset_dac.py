@@ -7,7 +7,6 @@ import pytest
 from enacel import kit, measure, offset_dac
 
 UNIT = 2.1e-15
-CREF1 = 39e-15
 VDD = 3.3
 
 
@@ -21,24 +20,20 @@ def write_raw(path, names, rows):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
 
 
-def fixture_run(path, unit=UNIT, array=32 * UNIT, bump=None, stop=None):
+def fixture_run(path, unit=UNIT, bump=None, stop=None):
     """The vectors of a fixture run whose code c moves c units (plus bump,
     a dict of code to extra farads) at each p2 edge."""
     tclk, start = offset_dac.TCLK, offset_dac.START
     stop = stop or start + offset_dac.COUNT * tclk + tclk / 2
     time = np.arange(0, stop, 1e-9)
-    slope = offset_dac.RAMP_SLOPE
-    ramp = (time >= 10e-9) & (time < 110e-9)
-    plate = (time >= 150e-9) & (time < 250e-9)
-    sense = np.where(ramp, -(array + CREF1) * slope, 0.0) + np.where(plate, CREF1 * slope, 0.0)
     held = np.zeros_like(time)
     for clock in range(offset_dac.COUNT):
         code = offset_dac.code_of_clock(clock)
         moved = (code * unit + (bump or {}).get(code, 0.0)) * VDD
         inside = (time >= start + (clock + 0.5) * tclk) & (time < start + (clock + 1) * tclk)
         held[inside] = moved / offset_dac.CHARGE_CAP
-    rows = np.column_stack((time, held / 2, -held / 2, sense, sense))
-    write_raw(path, ["time", "v(qp)", "v(qn)", "i(vsp)", "i(vsn)"], rows)
+    rows = np.column_stack((time, held / 2, -held / 2))
+    write_raw(path, ["time", "v(qp)", "v(qn)"], rows)
     return path
 
 
@@ -61,8 +56,6 @@ def test_transfer_of_an_ideal_array(tmp_path):
     assert result.at(-32) == pytest.approx(-32 * UNIT, rel=1e-9)
     assert result.at(31) == pytest.approx(31 * UNIT, rel=1e-9)
     assert result.step == pytest.approx(UNIT, rel=1e-9)
-    assert result.node == pytest.approx(32 * UNIT + CREF1, rel=1e-6)
-    assert result.cref1 == pytest.approx(CREF1, rel=1e-6)
     assert np.allclose(result.dc_fall, result.dc, rtol=0, atol=1e-21)
 
     figures = offset_dac.figures(result)
@@ -70,8 +63,6 @@ def test_transfer_of_an_ideal_array(tmp_path):
     assert float(figures["step_min_ff"]) == pytest.approx(2.1, abs=1e-4)
     assert float(figures["step_max_ff"]) == pytest.approx(2.1, abs=1e-4)
     assert figures["monotonic"] == 1
-    assert float(figures["network_sense_ff"]) == pytest.approx((32 * UNIT + CREF1) * 1e15,
-                                                              abs=1e-3)
 
 
 def test_a_step_that_falls_is_not_monotonic(tmp_path):
