@@ -707,7 +707,9 @@ by its share of Cint1 each cycle, and the ``integ1`` retention fell from
 Fix: a Metal1 shield on the row supply along each auto-zero gate, vcm
 between the x1n and snsp columns, and the Metal2 tracks ordered snsp, vcm,
 cap_p, cbp_p, supply, x1n. The couplings fell to 0.23, 1.57 and 1.57 fF and
-the retention rose to 0.9994 at typ. The x1 nodes took about 27 fF more
+the retention rose to 0.9994 at typ (``signoff sim signoff/enacel.toml
+integ1 --corner typ`` and the extracted netlist, before and after, outside
+CI; run G reads 0.9993 to 0.9995). The x1 nodes took about 27 fF more
 load to the supplies.
 
 Cause: the tie of the Cint1 ring to vss stopped 0.5 um short of the ring,
@@ -716,7 +718,7 @@ shorted, so it did not see this.
 Fix: the tie reaches into the ring's Metal5.
 
 Cause: with the drawn network the offset DAC step rose above its 2.44 fF
-limit. Each unit is 2.149 fF at typ from the model (2.364 fF at slow), and
+limit (runs outside CI at typ and slow, then run G at every corner). Each unit is 2.149 fF at typ from the model (2.364 fF at slow), and
 the extraction adds the coupling of each unit's TopMetal1 contact to its
 own Metal5 plate and the coupling of the array's wiring. Three drawings of
 the top plates were measured with ``integ1_sc_caps`` and ``ofsdac``: a
