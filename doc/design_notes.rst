@@ -840,7 +840,12 @@ so the rest of that fall is the machine's spread between runs, which
 section 5.4 put at a tenth, and was not analysed further. Run G, the same
 circuit, took 73.3 minutes (4400 s, spec 4137 s, faults 197 s) with the
 modulator runs at 26.5 to 34.0 CPU minutes and the start-up runs at 12.5
-to 15.9, and every figure of its values.csv equals run F's.
+to 15.9, and every figure of its values.csv equals run F's. The new short runs cost
+little: the ``network`` bench 1 to 2 s a corner, and the network ramps and
+the OTA2 input deck that the model's block runs and the noise bench now
+take about as long; the model's block runs took 1.16 to 1.42 CPU minutes a
+modulator run in run G against 1.89 to 3.74 in run E, the shorter
+retention run more than paying for them.
 
 4 Model and decimator
 =====================
